@@ -1,0 +1,42 @@
+bitimage-filter complex response
+.param code=7
+.param phase_i=0
+.include $ROOT/ip/bif_pole1.sp
+.include $ROOT/ip/bif_pole2.sp
+.include $ROOT/ip/bif_pole3.sp
+.include $ROOT/ip/bitimage_filter.sp
+.include $ROOT/benches/fixture.sp
+vsupply vdd 0 {vdd}
+
+* SIGNAL OR IMAGE
+* The image test inverts the I input (phase_i = 180).
+isig_ip 0 iip dc 0 ac 1u {phase_i}
+isig_in 0 iin dc 0 ac 1u {phase_i + 180}
+isig_qp 0 iqp dc 0 ac 1u -90
+isig_qn 0 iqn dc 0 ac 1u 90
+
+.control
+set wr_vecnames
+set wr_singlescale
+op
+let vcm_out = (v(oip) + v(oin))/2
+let vcm_node1 = (v(xdut.n1ip) + v(xdut.n1in))/2
+let vcm_node2 = (v(xdut.n2ip) + v(xdut.n2in))/2
+print vcm_out vcm_node1 vcm_node2 v(xdut.vcm) v(iip)
+ac lin 701 0.5meg 4meg
+let i_re = real(v(oip) - v(oin))
+let i_im = imag(v(oip) - v(oin))
+let q_re = real(v(oqp) - v(oqn))
+let q_im = imag(v(oqp) - v(oqn))
+wrdata ac_signal.txt i_re i_im q_re q_im
+setplot const
+alterparam phase_i = 180
+reset
+ac lin 701 0.5meg 4meg
+let i_re = real(v(oip) - v(oin))
+let i_im = imag(v(oip) - v(oin))
+let q_re = real(v(oqp) - v(oqn))
+let q_im = imag(v(oqp) - v(oqn))
+wrdata ac_image.txt i_re i_im q_re q_im
+.endc
+.end

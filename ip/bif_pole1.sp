@@ -1,0 +1,56 @@
+.subckt bif_pole1 n1ip n1in n1qp n1qn n2ip n2in n2qp n2qn vbp vnw vcm vctl_i vctl_q cmfb_i cmfb_q vdd vss
+
+* TERMINATIONS
+* A unit cell less two tenth-scale cells with crossed inputs. The loads' output conductance on the
+* node (0.15 g at typical, 0.4 g at slow) takes the place of the conductance removed.
+xterm_i n1ip n1in n1ip n1in vbp vnw vctl_i vdd vss bif_gm
+xtrim_i1 n1in n1ip n1ip n1in vbp vnw vctl_i vdd vss bif_damp
+xtrim_i2 n1in n1ip n1ip n1in vbp vnw vctl_i vdd vss bif_damp
+xterm_q n1qp n1qn n1qp n1qn vbp vnw vctl_q vdd vss bif_gm
+xtrim_q1 n1qn n1qp n1qp n1qn vbp vnw vctl_q vdd vss bif_damp
+xtrim_q2 n1qn n1qp n1qp n1qn vbp vnw vctl_q vdd vss bif_damp
+
+* I CHANNEL MAIN CELLS
+* ladder feedback, -g VI2
+xmain_i2 n2ip n2in n1ip n1in vbp vnw vctl_i vdd vss bif_gm
+
+* Q CHANNEL MAIN CELLS
+xmain_q2 n2qp n2qn n1qp n1qn vbp vnw vctl_q vdd vss bif_gm
+
+* COUPLING Q TO I, -4g VQ1
+xcouple_i1 n1qp n1qn n1ip n1in vbp vnw vctl_i vdd vss bif_gm
+xcouple_i2 n1qp n1qn n1ip n1in vbp vnw vctl_i vdd vss bif_gm
+xcouple_i3 n1qp n1qn n1ip n1in vbp vnw vctl_i vdd vss bif_gm
+xcouple_i4 n1qp n1qn n1ip n1in vbp vnw vctl_i vdd vss bif_gm
+
+* COUPLING I TO Q, +4g VI1 by crossed inputs
+xcouple_q1 n1in n1ip n1qp n1qn vbp vnw vctl_q vdd vss bif_gm
+xcouple_q2 n1in n1ip n1qp n1qn vbp vnw vctl_q vdd vss bif_gm
+xcouple_q3 n1in n1ip n1qp n1qn vbp vnw vctl_q vdd vss bif_gm
+xcouple_q4 n1in n1ip n1qp n1qn vbp vnw vctl_q vdd vss bif_gm
+
+* COMMON-MODE FEEDBACK
+xcmfb_i n1ip n1in vcm cmfb_i vbp vnw vdd vss bif_cmfb
+xcmfb_q n1qp n1qn vcm cmfb_q vbp vnw vdd vss bif_cmfb
+
+* INTEGRATING CAPACITORS
+* C1 is split in two halves of opposite orientation so that each side sees one top and one bottom plate.
+xcap_i1a n1ip n1in sky130_fd_pr__cap_mim_m3_1 w=11.45 l=11.45
+xcap_i1b n1in n1ip sky130_fd_pr__cap_mim_m3_1 w=11.45 l=11.45
+xcap_q1a n1qp n1qn sky130_fd_pr__cap_mim_m3_1 w=11.45 l=11.45
+xcap_q1b n1qn n1qp sky130_fd_pr__cap_mim_m3_1 w=11.45 l=11.45
+
+* COMMON-MODE BALLAST
+* 1 pF to vss on each side matches the output load of node 3, so every CMFB loop sees the same load.
+xcm_ip n1ip vss sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+xcm_in n1in vss sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+xcm_qp n1qp vss sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+xcm_qn n1qn vss sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+
+* WIRE LOAD ESTIMATES
+cwire_n1ip n1ip vss 20f
+cwire_n1in n1in vss 20f
+cwire_n1qp n1qp vss 20f
+cwire_n1qn n1qn vss 20f
+
+.ends bif_pole1

@@ -1,0 +1,49 @@
+.subckt bif_pole3 n3ip n3in n3qp n3qn n2ip n2in n2qp n2qn vbp vnw vcm vctl_i vctl_q cmfb_i cmfb_q vdd vss
+
+* TERMINATIONS
+* A unit cell less two tenth-scale cells with crossed inputs. The loads' output conductance on the
+* node (0.15 g at typical, 0.4 g at slow) takes the place of the conductance removed.
+xterm_i n3ip n3in n3ip n3in vbp vnw vctl_i vdd vss bif_gm
+xtrim_i1 n3in n3ip n3ip n3in vbp vnw vctl_i vdd vss bif_damp
+xtrim_i2 n3in n3ip n3ip n3in vbp vnw vctl_i vdd vss bif_damp
+xterm_q n3qp n3qn n3qp n3qn vbp vnw vctl_q vdd vss bif_gm
+xtrim_q1 n3qn n3qp n3qp n3qn vbp vnw vctl_q vdd vss bif_damp
+xtrim_q2 n3qn n3qp n3qp n3qn vbp vnw vctl_q vdd vss bif_damp
+
+* I CHANNEL MAIN CELLS
+* ladder forward, +g VI2 by crossed inputs
+xmain_i2 n2in n2ip n3ip n3in vbp vnw vctl_i vdd vss bif_gm
+
+* Q CHANNEL MAIN CELLS
+xmain_q2 n2qn n2qp n3qp n3qn vbp vnw vctl_q vdd vss bif_gm
+
+* COUPLING Q TO I, -4g VQ3
+xcouple_i1 n3qp n3qn n3ip n3in vbp vnw vctl_i vdd vss bif_gm
+xcouple_i2 n3qp n3qn n3ip n3in vbp vnw vctl_i vdd vss bif_gm
+xcouple_i3 n3qp n3qn n3ip n3in vbp vnw vctl_i vdd vss bif_gm
+xcouple_i4 n3qp n3qn n3ip n3in vbp vnw vctl_i vdd vss bif_gm
+
+* COUPLING I TO Q, +4g VI3 by crossed inputs
+xcouple_q1 n3in n3ip n3qp n3qn vbp vnw vctl_q vdd vss bif_gm
+xcouple_q2 n3in n3ip n3qp n3qn vbp vnw vctl_q vdd vss bif_gm
+xcouple_q3 n3in n3ip n3qp n3qn vbp vnw vctl_q vdd vss bif_gm
+xcouple_q4 n3in n3ip n3qp n3qn vbp vnw vctl_q vdd vss bif_gm
+
+* COMMON-MODE FEEDBACK
+xcmfb_i n3ip n3in vcm cmfb_i vbp vnw vdd vss bif_cmfb
+xcmfb_q n3qp n3qn vcm cmfb_q vbp vnw vdd vss bif_cmfb
+
+* INTEGRATING CAPACITORS
+* The 1 pF output loads to ground count as 0.5 pF of C3, so no ballast is placed here.
+xcap_i3a n3ip n3in sky130_fd_pr__cap_mim_m3_1 w=12.37 l=12.37
+xcap_i3b n3in n3ip sky130_fd_pr__cap_mim_m3_1 w=12.37 l=12.37
+xcap_q3a n3qp n3qn sky130_fd_pr__cap_mim_m3_1 w=12.37 l=12.37
+xcap_q3b n3qn n3qp sky130_fd_pr__cap_mim_m3_1 w=12.37 l=12.37
+
+* WIRE LOAD ESTIMATES
+cwire_n3ip n3ip vss 20f
+cwire_n3in n3in vss 20f
+cwire_n3qp n3qp vss 20f
+cwire_n3qn n3qn vss 20f
+
+.ends bif_pole3

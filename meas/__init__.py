@@ -1,0 +1,2 @@
+class MeasureError(Exception):
+    """A figure that cannot be trusted, raised instead of returning a value."""

@@ -1,0 +1,357 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from meas import MeasureError
+from meas.loop import phase_margin, return_ratio
+from meas.response import att, band_edges, irr_at, irr_min, peak, pick_code
+from meas.spectrum import im3, irr_tran, tone
+from meas.table import complex_column, read_table
+
+ROOT = Path(__file__).resolve().parent.parent
+CODES = range(16)
+SIMULATION_MINUTES = 20
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n"
+
+# ngspice prints these for a run that cannot be trusted, often with a zero exit code
+FATAL = re.compile(r"(^|\s)(error|fatal)\b|singular matrix|timestep too small|no convergence|"
+                   r"could not find|unknown subckt|unable to find", re.IGNORECASE)
+
+
+class Corner:
+    """What signoff passes to a command bench."""
+
+    def __init__(self):
+        missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+                   if not os.environ.get(key)]
+        if missing:
+            raise MeasureError(f"not run by signoff: {', '.join(missing)} unset")
+        self.header = Path(os.environ["SIGNOFF_HEADER"])
+        self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        self.folder = Path(os.environ["SIGNOFF_DIR"])
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.name = os.environ.get("SIGNOFF_CORNER", "")
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise MeasureError(f"{path} is missing")
+
+
+def deck_text(corner, bench, params=None, replace=None):
+    """A bench deck with the corner's header and cells included after its title line."""
+    lines = (ROOT / "benches" / f"{bench}.sp").read_text().replace("$ROOT", str(ROOT)).splitlines()
+    params = params or {}
+    for index, line in enumerate(lines):
+        match = re.match(r"\.param\s+(\w+)\s*=", line)
+        if match and match.group(1) in params:
+            lines[index] = f".param {match.group(1)}={params.pop(match.group(1))}"
+    if params:
+        raise MeasureError(f"bench {bench} has no parameter {', '.join(params)}")
+    text = "\n".join([lines[0], f".include {corner.header}", f".include {corner.netlist}"] + lines[1:]) + "\n"
+    for old, new in (replace or {}).items():
+        if old not in text:
+            raise MeasureError(f"bench {bench}: nothing to replace for {old!r}")
+        text = text.replace(old, new)
+    return text
+
+
+def simulate(corner, name, text, outputs):
+    """Run one deck in the corner's folder; fail on any error line or missing output."""
+    deck = corner.folder / f"{name}.sp"
+    log = corner.folder / f"{name}.log"
+    deck.write_text(text)
+    (corner.folder / ".spiceinit").write_text(SPICEINIT)
+    for output in outputs:
+        (corner.folder / output).unlink(missing_ok=True)
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, capture_output=True,
+                                text=True, timeout=SIMULATION_MINUTES * 60,
+                                env=dict(os.environ, ROOT=str(ROOT)))
+    except subprocess.TimeoutExpired:
+        raise MeasureError(f"{name}: ngspice ran over {SIMULATION_MINUTES} minutes")
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise MeasureError(f"{name}: ngspice exit code {result.returncode}, see {log}")
+    bad = [line for line in (result.stdout + result.stderr).splitlines() if FATAL.search(line)]
+    if bad:
+        raise MeasureError(f"{name}: {bad[0].strip()} (see {log})")
+    for output in outputs:
+        if not (corner.folder / output).is_file():
+            raise MeasureError(f"{name}: {output} was not written, see {log}")
+    return log
+
+
+def report(name, value):
+    if not np.isfinite(value):
+        raise MeasureError(f"{name} is not a number")
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+# TRIM SEARCH
+def trim(corner):
+    """Pick the code whose peak lies nearest 2 MHz, from the deck's own 16-code sweep."""
+    simulate(corner, "trim", deck_text(corner, "trim"), [f"trim_{code}.txt" for code in CODES])
+    sweeps = {}
+    for code in CODES:
+        table = read_table(corner.folder / f"trim_{code}.txt", ["frequency", "i_re", "i_im"])
+        sweeps[code] = (table["frequency"], np.abs(complex_column(table, "i_re", "i_im")))
+    pick = pick_code(sweeps)
+    if pick.at_end:
+        print(f"note: trim code {pick.code} is the end of the trim range", flush=True)
+    return pick.code, sweeps[pick.code]
+
+
+def same_state(reference, table, column="i"):
+    """Two runs of one sample must agree where their sweeps overlap, or the mismatch draw differs."""
+    freq, mag = reference
+    values = np.abs(complex_column(table, f"{column}_re", f"{column}_im"))
+    common = np.intersect1d(np.round(freq), np.round(table["frequency"]))
+    if len(common) < 10:
+        raise MeasureError("trim and measurement sweeps share too few frequencies")
+    a = np.interp(common, freq, mag)
+    b = np.interp(common, table["frequency"], values)
+    worst = float(np.max(np.abs(a / b - 1)))
+    if worst > 1e-3:
+        raise MeasureError(f"the measurement run differs from the trim run by {worst:.2%}")
+
+
+# AC
+def bench_ac(corner):
+    code, reference = trim(corner)
+    simulate(corner, "ac", deck_text(corner, "ac", {"code": code}), ["ac_signal.txt", "ac_image.txt"])
+    names = ["frequency", "i_re", "i_im", "q_re", "q_im"]
+    signal = read_table(corner.folder / "ac_signal.txt", names)
+    image = read_table(corner.folder / "ac_image.txt", names)
+    if not np.array_equal(signal["frequency"], image["frequency"]):
+        raise MeasureError("signal and image sweeps differ in frequency")
+    same_state(reference, signal)
+
+    freq = signal["frequency"]
+    signal_i = complex_column(signal, "i_re", "i_im")
+    signal_q = complex_column(signal, "q_re", "q_im")
+    image_i = complex_column(image, "i_re", "i_im")
+    image_q = complex_column(image, "q_re", "q_im")
+    transimpedance = np.abs(signal_i) / 1e-6
+    f_peak, zt_peak = peak(freq, transimpedance)
+    low, high = band_edges(freq, transimpedance)
+
+    report("trim_code", code)
+    report("fc_mhz", f_peak / 1e6)
+    report("zt_peak_dbohm", zt_peak)
+    report("irr_min_db", irr_min(freq, signal_i, image_i, signal_q, image_q))
+    report("irr_2m_db", irr_at(freq, signal_i, image_i, signal_q, image_q))
+    report("att_3m_db", att(freq, transimpedance))
+    report("peak_offset_khz", (f_peak - 0.5 * (low + high)) / 1e3)
+    report("bandwidth_mhz", (high - low) / 1e6)
+
+
+def transimpedance_at(corner, code, frequencies):
+    """|Zt| of the I and Q outputs at the given frequencies, from the ac deck's signal sweep."""
+    simulate(corner, "zt", deck_text(corner, "ac", {"code": code}), ["ac_signal.txt"])
+    table = read_table(corner.folder / "ac_signal.txt", ["frequency", "i_re", "i_im", "q_re", "q_im"])
+    freq = table["frequency"]
+    values = []
+    for column in ("i", "q"):
+        zt = np.abs(complex_column(table, f"{column}_re", f"{column}_im")) / 1e-6
+        values.append([float(np.interp(f, freq, zt)) for f in frequencies])
+    return values
+
+
+# IM3
+IM3_RUNS = 4
+
+
+def bench_im3(corner):
+    """Each tone is set to 100 mV at the output at this corner and code, first from the small-signal
+    transimpedance and then from the tone levels of the last transient, since the filter compresses."""
+    code, _ = trim(corner)
+    tones = (1.95e6, 2.05e6)
+    zt_i, zt_q = transimpedance_at(corner, code, tones)
+    drive = [0.1 / (0.5 * (a + b)) for a, b in zip(zt_i, zt_q)]
+    for run in range(IM3_RUNS):
+        simulate(corner, "im3", deck_text(corner, "im3", {"code": code, "tone1": f"{drive[0]:.6e}",
+                                                          "tone2": f"{drive[1]:.6e}"}), ["im3.txt"])
+        table = read_table(corner.folder / "im3.txt", ["time", "out_i", "out_q"])
+        levels = [0.5 * (tone(table["time"], table["out_i"], f, cycles)[0] +
+                         tone(table["time"], table["out_q"], f, cycles)[0])
+                  for f, cycles in zip(tones, (39, 41))]
+        if all(abs(level / 0.1 - 1) < 0.005 for level in levels):
+            break
+        drive = [current * 0.1 / level for current, level in zip(drive, levels)]
+    figure, levels = im3(table["time"], table["out_i"], table["out_q"], *tones)
+    report("trim_code", code)
+    report("im3_dbc", figure)
+    report("im3_runs", run + 1)
+    for name, level in levels.items():
+        report(f"tone_{name}_mv", level * 1e3)
+    for number, current in enumerate(drive, start=1):
+        report(f"drive{number}_ua", current * 1e6)
+
+
+# POWER-UP TRANSIENT
+def bench_tran(corner):
+    code, _ = trim(corner)
+    simulate(corner, "tran", deck_text(corner, "tran", {"code": code}), ["tran_signal.txt", "tran_image.txt"])
+    signal = read_table(corner.folder / "tran_signal.txt", ["time", "out_i", "out_q"])
+    image = read_table(corner.folder / "tran_image.txt", ["time", "out_i", "out_q"])
+    rejection = irr_tran(signal["time"], signal["out_i"], signal["out_q"], image["out_i"], image["out_q"],
+                         image_time=image["time"])
+    report("trim_code", code)
+    report("irr_2m_db", rejection)
+
+
+# NOISE
+def bench_noise(corner):
+    """Output noise over the transimpedance for the mixed-mode input current (i(iip) - i(iin))/2."""
+    code, _ = trim(corner)
+    simulate(corner, "noise", deck_text(corner, "noise", {"code": code}), ["noise_gain.txt", "noise_out.txt"])
+    gain = read_table(corner.folder / "noise_gain.txt", ["frequency", "i_re", "i_im"])
+    noise = read_table(corner.folder / "noise_out.txt", ["frequency", "onoise_spectrum"])
+    if not np.allclose(gain["frequency"], noise["frequency"]):
+        raise MeasureError("noise and gain sweeps differ in frequency")
+    zt = np.abs(complex_column(gain, "i_re", "i_im")) / 1e-6
+    density = float(np.interp(2e6, noise["frequency"], noise["onoise_spectrum"] / zt))
+    report("trim_code", code)
+    report("in_pa", density * 1e12)
+
+
+# COMMON-MODE LOOPS
+LOOPS = [("xpole1", "cmfb_i"), ("xpole1", "cmfb_q"), ("xpole2", "cmfb_i"),
+         ("xpole2", "cmfb_q"), ("xpole3", "cmfb_i"), ("xpole3", "cmfb_q")]
+
+
+def subckt_ports(text, name):
+    match = re.search(rf"^\.subckt\s+{name}\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise MeasureError(f"no subcircuit {name}")
+    return match.group(1).split()
+
+
+def broken_top():
+    """The top with every CMFB output cut from its load line by a probe, only one of which is driven.
+
+    Loop k's load line (the loads and, on node 1, the receiver's folded sources) is renamed probe_bk and
+    the amplifier output probe_ak, with the probe between them.
+    """
+    lines = (ROOT / "ip" / "bitimage_filter.sp").read_text().splitlines()
+    probes = []
+    for number, (instance, port) in enumerate(LOOPS, start=1):
+        pole = instance.replace("xpole", "bif_pole")
+        ports = subckt_ports((ROOT / "ip" / f"{pole}.sp").read_text(), pole)
+        index = [i for i, line in enumerate(lines) if line.split()[:1] == [instance]]
+        if len(index) != 1:
+            raise MeasureError(f"the top has no single instance {instance}")
+        position = ports.index(port) + 1
+        load_line = lines[index[0]].split()[position]
+        for i, line in enumerate(lines):
+            if not line.startswith(("*", ".")):
+                lines[i] = " ".join(f"probe_b{number}" if token == load_line else token for token in line.split())
+        tokens = lines[index[0]].split()
+        tokens[position] = f"probe_a{number}"
+        lines[index[0]] = " ".join(tokens)
+        probes += [f"vbreak{number} probe_a{number} probe_b{number} dc 0 ac {{inject_v*(loop=={number})}}",
+                   f"ibreak{number} 0 probe_b{number} dc 0 ac {{inject_i*(loop=={number})}}"]
+    end = [i for i, line in enumerate(lines) if line.lower().startswith(".ends")]
+    if len(end) != 1:
+        raise MeasureError("the top has no single .ends")
+    return "\n".join(lines[:end[0]] + probes + lines[end[0]:]) + "\n"
+
+
+def bench_cmfb(corner):
+    code, _ = trim(corner)
+    (corner.folder / "broken_top.sp").write_text(broken_top())
+    outputs = [f"cmfb_{kind}{number}.txt" for number in range(1, 7) for kind in "vi"]
+    simulate(corner, "cmfb", deck_text(corner, "cmfb", {"code": code}), outputs)
+    margins = []
+    for number, (instance, port) in enumerate(LOOPS, start=1):
+        voltage = read_table(corner.folder / f"cmfb_v{number}.txt", ["frequency", "a_re", "a_im", "b_re", "b_im"])
+        current = read_table(corner.folder / f"cmfb_i{number}.txt", ["frequency", "i_re", "i_im"])
+        if not np.array_equal(voltage["frequency"], current["frequency"]):
+            raise MeasureError("the two injection runs differ in frequency")
+        loop = return_ratio(complex_column(voltage, "a_re", "a_im"), complex_column(voltage, "b_re", "b_im"),
+                            complex_column(current, "i_re", "i_im"))
+        unity, margin = phase_margin(voltage["frequency"], loop)
+        name = f"{instance.replace('xpole', 'node')}{port[-1]}"
+        report(f"pm_{name}_deg", margin)
+        report(f"unity_{name}_mhz", unity / 1e6)
+        report(f"dc_gain_{name}_db", 20 * np.log10(abs(loop[0])))
+        margins.append(margin)
+    report("trim_code", code)
+    report("pm_min_deg", min(margins))
+
+
+# UNIT CELL
+def bench_gm(corner):
+    """One cell at the code that this corner's trim picks for the whole filter; the deck prints its figures."""
+    code, _ = trim(corner)
+    log = simulate(corner, "gm", deck_text(corner, "gm", {"code": code}), [])
+    figures = re.findall(r"^(\w+) = (\S+)$", log.read_text(), re.MULTILINE)
+    wanted = ["ib_ua", "g_us", "phase_2m_deg", "g_flat_pct", "ipeak_ua", "im3_dbc", "gout_ns",
+              "vds_margin_mv_source", "vds_margin_mv_input", "vds_margin_mv_load", "triode_overdrive_mv"]
+    found = dict(figures)
+    missing = [name for name in wanted if name not in found]
+    if missing:
+        raise MeasureError(f"gm: the deck printed no {', '.join(missing)}")
+    report("trim_code", code)
+    for name, value in figures:
+        report(name, float(value))
+
+
+# NODE ADMITTANCES
+NODES = ["1i", "2i", "3i", "1q", "2q", "3q"]
+
+
+def bench_nodes(corner):
+    """The filter's 6 x 6 admittance matrix at 2 MHz, in mixed-mode terms (i(p) per differential volt).
+
+    Its diagonal gives each node's capacitance and loss, and the off-diagonal terms the unit g, which is
+    how the MIM capacitors are set to C1, C2, C3 with every parasitic counted.
+    """
+    code, _ = trim(corner)
+    outputs = [f"nodes_{number}.txt" for number in range(1, 7)]
+    simulate(corner, "nodes", deck_text(corner, "nodes", {"code": code}), outputs)
+    columns = [f"v{name}_{part}" for name in NODES for part in ("re", "im")]
+    impedance = None
+    for column, output in enumerate(outputs):
+        table = read_table(corner.folder / output, ["frequency"] + columns)
+        freq = table["frequency"]
+        if impedance is None:
+            impedance = np.zeros((len(freq), 6, 6), dtype=complex)
+        for row, name in enumerate(NODES):
+            # 0.5 A into each side is 0.5 A of mixed-mode current
+            impedance[:, row, column] = (table[f"v{name}_re"] + 1j * table[f"v{name}_im"]) / 0.5
+    middle = int(np.argmin(np.abs(freq - 2e6)))
+    admittance = np.linalg.inv(impedance[middle])
+    omega = 2 * np.pi * freq[middle]
+    g = -admittance[1, 0].real
+    report("trim_code", code)
+    report("g_us", g * 1e6)
+    report("coupling1_over_g", admittance[0, 3].real / g)
+    report("coupling2_over_g", admittance[1, 4].real / g)
+    report("coupling3_over_g", admittance[2, 5].real / g)
+    report("phase_g_deg", float(np.degrees(np.angle(-admittance[1, 0]))))
+    for index, name in enumerate(NODES[:3]):
+        report(f"c{name[0]}_pf", admittance[index, index].imag / omega * 1e12)
+        report(f"gnode{name[0]}_over_g", admittance[index, index].real / g)
+
+
+BENCHES = {"gm": bench_gm, "nodes": bench_nodes, "ac": bench_ac, "im3": bench_im3, "tran": bench_tran, "noise": bench_noise, "cmfb": bench_cmfb}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m meas.bench {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[1]](Corner())
+    except (MeasureError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,74 @@
+# Bias generator bif_bias
+
+bif_bias sets the current of every unit cell and the three bias voltages the cells, the CMFB amplifiers and the receivers need. A PMOS beta multiplier makes the reference current I0, a 4-bit geometric DAC scales it to the cell current IB, and diode-connected copies of the cell's own devices turn IB into vbp. A copy of the cell's load carrying I0 gives vbn for the receivers' folded sources. A replica of one cell side at rest gives vcm and vnw, and a unity-gain follower copies vcm onto vgc.
+
+| Port | Function |
+| --- | --- |
+| trim3 .. trim0 | Trim code, digital levels (0 or vdd), typical code 7 |
+| vbp | Gate of a diode-connected copy of the cell's current source (12/2) carrying IB, referred to vdd |
+| vbn | Gate of a diode-connected copy of the cell's load (32/8) carrying I0, which does not follow the code |
+| vnw | n-well of the cells' input and triode devices, about a third of the input VSG below the source node |
+| vcm | Common-mode reference of the CMFB amplifiers, midway in the cell's headroom window |
+| vgc | Gate of the receivers' common-gate devices, a buffered copy of vcm |
+| vdd, vss | Supply |
+
+## Core and start-up
+
+The core is a beta multiplier of pfet_01v8 at the input pair's length (1.75 um) and current density. A 5.2/1.75 diode faces four such devices in parallel, whose sources share an n-well on the resistor node, and a res_high_po of 0.35 by 25.8 um sets I0 to 4.54 uA at tt. The NMOS mirror below is 2 by 2/10 on each side. Because the core fixes the gm of a device like the input pair to a constant over R, the cell's g follows 1/R, and the trim only has to cover the capacitor and what is left of the process.
+
+With no current, nb is low. A 0.42/20 PMOS then pulls st up and a 1/1 NMOS drags gp down until the core conducts, after which the sense device on nb holds st near 0 V. The pull-up draws 0.54 uA at tt (0.84 uA at fast) all the time.
+
+## Trim DAC
+
+Four cascaded mirrors scale I0, stage k by 1 (trimk low) or by r^(2^k) (trimk high), with r = 4^(1/15), in the order 3, 2, 1, 0 from the core. IB = 0.40 I0 4^(code/15).
+
+| Stage | Type | Devices (W/L in um) | Nominal ratio | Design ratio |
+| --- | --- | --- | --- | --- |
+| 3 | NMOS from the core | base 2/20, extra 2/18 | 2.095 | 2.111 |
+| 2 | PMOS | diode 2 x 8/10, base 2 x 8/16, extra 8/17.9 | 1.447 | 1.447 |
+| 1 | NMOS | diode 2 x 2/8.2, base 2 x 2/8.2, extra 2/20 | 1.203 | 1.205 |
+| 0 | PMOS | diode 2 x 8/9, base 5 x 8/9, extra 8/18.6 | 1.097, on a fixed gain of 2.5 | 1.097 |
+
+Within a stage every device has the same width, and the ratios come from device counts and from lengths inside the one model bin of 8 to 20 um. The kit moves the threshold of narrow devices by a different amount at each corner, so a narrow extra device gives a ratio that changes with the corner. The NMOS stages switch their extra device with an NMOS in the drain (1/0.5). The PMOS stages switch it with a PMOS in the source (8/0.5) from an inverted bit, because an NMOS in the drain near 0.8 V does not turn on at slow. The design-failure note "Trim DAC ratios" has the first cut and what went wrong with it.
+
+## Cell bias lines
+
+The last DAC stage feeds a copy of the cell's load (32/8) wired as a diode. A second copy on that node sinks IB from a diode-connected copy of the cell's current source (12/2), which gives vbp. vbp carries no MIM capacitor, since the gates of the cells' current sources and the CMFB tails already put over 10 pF between vbp and vdd.
+
+vbn is a separate diode-connected copy of the load fed by a copy of the core diode, so it carries I0 and not IB. Three of the four folded sources of each receiver side sit on it, because the mixer's DC current does not follow the trim code.
+
+## Headroom replica, vcm and vnw
+
+A copy of the current source (on vbp), a copy of the input device wired as a diode, and a copy of the load (on the IB diode) are stacked. The input's gate and drain are both at vcm, as in a cell at rest. A res_high_po of 161 um across the current source and one of 146 um across the load split what is left of the supply, so the source's VSD - VDSAT and the load's VDS - VDSAT come out nearly equal. The bottom resistor is 10% shorter because the source's VDSAT is larger than the load's. This puts vcm in the middle of the window from VDSAT,n + 0.10 V to vdd - VDSAT,p - VSG - 0.10 V, and it follows the trim code because the stack carries IB.
+
+A divider of 182.5 and 355 um across the input diode gives vnw, a third of the input's VSG below the source node. The forward bias is therefore largest when cold, where the headroom is needed, and smaller when hot, where the junctions leak. The forward current of the cells' wells flows back through the lower resistor, which lowers the forward bias further at fast and raises vcm by about 10 mV there. A 1 pF MIM capacitor holds vcm.
+
+vgc is a five-transistor follower of vcm (PMOS pair 2/1, tail 2/4 on vbp, NMOS mirror 1/8) with a 1 pF MIM capacitor at its output. It draws about 0.3 uA.
+
+## Results
+
+All figures are from the schematic, on this revision. Bench startup runs the whole filter (top, fixture and all) at code 7 and ramps the supply from 0 V in 1 us and then, from a dead circuit again, in 1 ms. It prints the core diode's current at the end of each ramp and 20 us of settling, and the row takes the lesser (`signoff run`, row startup).
+
+| Figure | tt | slow | fast |
+| --- | --- | --- | --- |
+| iref_ua, least of the two ramps (row: at least 1 uA) | 4.51 uA | 3.10 uA | 6.44 uA |
+
+Bench dac reads IB from one cell's current source at each of the 16 codes in the whole circuit (`signoff sim signoff/bitimage_filter.toml dac --corner CORNER --samples 0`; it has no row).
+
+| Figure (bench dac) | tt | slow | fast |
+| --- | --- | --- | --- |
+| IB at code 0 | 1.78 uA | 1.14 uA | 2.64 uA |
+| IB at code 7 | 3.36 uA | 2.17 uA | 4.95 uA |
+| IB at code 15 | 6.94 uA | 4.51 uA | 10.13 uA |
+| IB code 15 over code 0 (4.0 nominal) | 3.90 | 3.97 | 3.84 |
+| Least and largest step | 8.4 and 10.1 % | 8.5 and 10.4 % | 8.4 and 9.9 % |
+
+Every step is positive at every corner, so the DAC is monotonic, and a step of 8.3 to 10.5% in IB is 4.1 to 5.1% in g. The trim of the whole filter picks codes 7, 14 and 2 at tt, slow and fast (ac bench), so slow has one code in hand.
+
+With the start-up kick device's gate tied to vss, the first cut's start-up bench gave I0 = 1.1e-5 uA after both ramps at tt, so the start-up circuit is what brings the core up.
+
+## Open points
+
+- The forward current of the wells at fast (0.30 uA for 46 cells) and the supply current of the bias alone were measured on the first cut, before the cells were doubled, and have not been measured again.
+- The crossings of the supply and temperature ranges, supply rejection and the vgc follower's loop gain have not been run.
+- vgc follows vcm, so the receiver pins sit at vgc plus the common-gate device's VSG, 1.33 V at tt and 1.35 V at slow in the ac bench's operating point, below the mixer's 1.42 V. The crossings have not been checked.
