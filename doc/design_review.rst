@@ -58,7 +58,7 @@ run named in the README (schematic, after trim).
      - Compensation per node by its own load: the CMFB output is high-impedance and the gate capacitance
        of the loads on vctl is the dominant pole. The 1 pF ballast capacitors on nodes 1 and 2 are kept.
      - cmfb bench at every corner, breaking all six loops by voltage and current injection with the
-       receivers, sources and loads in place.
+       receivers, sources and loads in place (51 to 84 degrees).
    * - 7
      - A lead of 0.36 degrees of g at 2 MHz moves the peak by 3.8% from a model without phase.
      - serious
@@ -69,8 +69,8 @@ run named in the README (schematic, after trim).
      - A 0.7% cell match needs large devices whose capacitance gives the lead of finding 7.
      - serious
      - Cell gm sigma of about 2%, every cell its own instance.
-     - ac bench with 30 fixed-seed samples at tt (row irr_mismatch). The 1000-sample model run comes with
-       the model.
+     - ac bench with 30 fixed-seed samples at tt (row irr_mismatch), worst 43.6 dB against 30 dB. The
+       1000-sample model run comes with the model.
    * - 9
      - A fixed im3 drive reads 1.8 to 2.6 dB optimistic at slow.
      - serious
