@@ -17,6 +17,8 @@ unit:
 	python3 -m pytest -q tests
 
 signoff:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
 	signoff run $(CONFIG)
 
 $(BENCHES):

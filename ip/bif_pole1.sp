@@ -1,8 +1,8 @@
 .subckt bif_pole1 n1ip n1in n1qp n1qn n2ip n2in n2qp n2qn vbp vnw vcm vctl_i vctl_q cmfb_i cmfb_q vdd vss
 
 * TERMINATIONS
-* A unit cell less two tenth-scale cells with crossed inputs. The loads' output conductance on the
-* node (0.15 g at typical, 0.4 g at slow) takes the place of the conductance removed.
+* A unit cell less two tenth-scale cells with crossed inputs. The output conductance of the loads on
+* the node (about 0.25 g at typical and 0.45 g at slow) takes the place of the conductance removed.
 xterm_i n1ip n1in n1ip n1in vbp vnw vctl_i vdd vss bif_gm
 xtrim_i1 n1in n1ip n1ip n1in vbp vnw vctl_i vdd vss bif_damp
 xtrim_i2 n1in n1ip n1ip n1in vbp vnw vctl_i vdd vss bif_damp
@@ -34,6 +34,7 @@ xcmfb_i n1ip n1in vcm cmfb_i vbp vnw vdd vss bif_cmfb
 xcmfb_q n1qp n1qn vcm cmfb_q vbp vnw vdd vss bif_cmfb
 
 * INTEGRATING CAPACITORS
+* Sized from the nodes bench, so that with every device and wire counted C1 = C3 = C2/2 at tt.
 * C1 is split in two halves of opposite orientation so that each side sees one top and one bottom plate.
 xcap_i1a n1ip n1in sky130_fd_pr__cap_mim_m3_1 w=11.45 l=11.45
 xcap_i1b n1in n1ip sky130_fd_pr__cap_mim_m3_1 w=11.45 l=11.45

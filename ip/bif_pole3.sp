@@ -1,8 +1,8 @@
 .subckt bif_pole3 n3ip n3in n3qp n3qn n2ip n2in n2qp n2qn vbp vnw vcm vctl_i vctl_q cmfb_i cmfb_q vdd vss
 
 * TERMINATIONS
-* A unit cell less two tenth-scale cells with crossed inputs. The loads' output conductance on the
-* node (0.15 g at typical, 0.4 g at slow) takes the place of the conductance removed.
+* A unit cell less two tenth-scale cells with crossed inputs. The output conductance of the loads on
+* the node (about 0.17 g at typical and 0.32 g at slow) takes the place of the conductance removed.
 xterm_i n3ip n3in n3ip n3in vbp vnw vctl_i vdd vss bif_gm
 xtrim_i1 n3in n3ip n3ip n3in vbp vnw vctl_i vdd vss bif_damp
 xtrim_i2 n3in n3ip n3ip n3in vbp vnw vctl_i vdd vss bif_damp
@@ -34,6 +34,7 @@ xcmfb_i n3ip n3in vcm cmfb_i vbp vnw vdd vss bif_cmfb
 xcmfb_q n3qp n3qn vcm cmfb_q vbp vnw vdd vss bif_cmfb
 
 * INTEGRATING CAPACITORS
+* Sized from the nodes bench, so that with every device and wire counted C1 = C3 = C2/2 at tt.
 * The 1 pF output loads to ground count as 0.5 pF of C3, so no ballast is placed here.
 xcap_i3a n3ip n3in sky130_fd_pr__cap_mim_m3_1 w=12.37 l=12.37
 xcap_i3b n3in n3ip sky130_fd_pr__cap_mim_m3_1 w=12.37 l=12.37

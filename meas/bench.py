@@ -26,21 +26,18 @@ class Corner:
     """What signoff passes to a command bench."""
 
     def __init__(self):
-        missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-                   if not os.environ.get(key)]
+        missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(key)]
         if missing:
             raise MeasureError(f"not run by signoff: {', '.join(missing)} unset")
         self.header = Path(os.environ["SIGNOFF_HEADER"])
         self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
         self.folder = Path(os.environ["SIGNOFF_DIR"])
-        self.vdd = float(os.environ["SIGNOFF_VDD"])
-        self.name = os.environ.get("SIGNOFF_CORNER", "")
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise MeasureError(f"{path} is missing")
 
 
-def deck_text(corner, bench, params=None, replace=None):
+def deck_text(corner, bench, params=None):
     """A bench deck with the corner's header and cells included after its title line."""
     lines = (ROOT / "benches" / f"{bench}.sp").read_text().replace("$ROOT", str(ROOT)).splitlines()
     params = params or {}
@@ -50,16 +47,11 @@ def deck_text(corner, bench, params=None, replace=None):
             lines[index] = f".param {match.group(1)}={params.pop(match.group(1))}"
     if params:
         raise MeasureError(f"bench {bench} has no parameter {', '.join(params)}")
-    text = "\n".join([lines[0], f".include {corner.header}", f".include {corner.netlist}"] + lines[1:]) + "\n"
-    for old, new in (replace or {}).items():
-        if old not in text:
-            raise MeasureError(f"bench {bench}: nothing to replace for {old!r}")
-        text = text.replace(old, new)
-    return text
+    return "\n".join([lines[0], f".include {corner.header}", f".include {corner.netlist}"] + lines[1:]) + "\n"
 
 
 def simulate(corner, name, text, outputs):
-    """Run one deck in the corner's folder; fail on any error line or missing output."""
+    """Run one deck in the corner's folder. Any error line or missing output fails it."""
     deck = corner.folder / f"{name}.sp"
     log = corner.folder / f"{name}.log"
     deck.write_text(text)

@@ -18,19 +18,19 @@ Schematic after trim, from `signoff run signoff/bitimage_filter.toml` on this re
 
 | Row | Limit | tt | slow | fast |
 | --- | --- | --- | --- | --- |
-| Centre frequency (fc) | 1.9 to 2.1 MHz | 1.981 | 1.997 | 1.988 |
-| Image rejection, 1.5 to 2.5 MHz (irr_band) | at least 40 dB | 46.9 | 43.4 | 47.3 |
-| Image rejection at 2 MHz, worst of 30 samples (irr_mismatch) | at least 30 dB | 43.6 | | |
-| Gain at 2 MHz less gain at 3 MHz (att_3m) | at least 12 dB | 17.0 | 14.5 | 16.9 |
-| Peak transimpedance (main_gain) | 94 to 106 dBohm | 99.7 | 94.9 | 101.2 |
-| IM3, two 100 mV tones at 1.95 and 2.05 MHz (im3) | at most -35 dBc | -35.4 | -17.3 (open) | |
-| Supply current, 1.8 V, 27 C, code 7 (idd) | at most 450 uA | 342 | | |
-| Image rejection from a power-up transient (main_tt) | at least 30 dB | 53.4 | | |
+| Centre frequency (fc) | 1.9 to 2.1 MHz | 1.966 | 1.992 | 1.990 |
+| Image rejection, 1.5 to 2.5 MHz (irr_band) | at least 40 dB | 47.7 | 44.0 | 48.0 |
+| Image rejection at 2 MHz, worst of 30 samples (irr_mismatch) | at least 30 dB | 43.8 | | |
+| Gain at 2 MHz less gain at 3 MHz (att_3m) | at least 12 dB | 17.7 | 15.2 | 17.6 |
+| Peak transimpedance (main_gain) | 94 to 106 dBohm | 100.2 | 95.4 | 101.7 |
+| IM3, two 100 mV tones at 1.95 and 2.05 MHz (im3) | at most -35 dBc | -37.8 | -17.2 (open) | |
+| Supply current, 1.8 V, 27 C, code 7 (idd) | at most 450 uA | 345 | | |
+| Image rejection from a power-up transient (main_tt) | at least 30 dB | 53.9 | | |
 | Worst CMFB phase margin of six loops (cmfb_pm) | at least 45 deg | 64.5 | 84.2 | 51.3 |
 | Bias current after a fast and a slow ramp (startup) | at least 1 uA | 4.51 | 3.10 | 6.44 |
-| Input-referred noise at 2 MHz (noise_stretch, stretch) | at most 5 pA/rtHz | 4.40 | 5.24 | 4.39 |
+| Input-referred noise at 2 MHz (noise_stretch, stretch) | at most 5 pA/rtHz | 4.26 | 5.03 | 4.27 |
 | Trim code picked | | 7 | 14 | 2 |
-| Peak less the middle of the -3 dB band | | -27 kHz | -35 kHz | -34 kHz |
+| Peak less the middle of the -3 dB band | | -34 kHz | -33 kHz | -23 kHz |
 
 Every figure is from the schematic, with junction areas and estimated wire loads, since no block is drawn yet. IM3 at slow and the rows on the Verilog-A model and the trim register are open and listed in signoff/pending. Only a final line of SIGNOFF PASS is signed off. While signoff/pending holds rows, the run ends in SIGNOFF OPEN.
 
@@ -50,7 +50,7 @@ Two commands on a machine with the tools below:
 | Tool | Use |
 | --- | --- |
 | ngspice 45 | every simulation |
-| signoff | the project's sign-off command (`signoff help`), installed on the machine image; it runs the benches at tt, slow and fast, the 30-sample mismatch run, and holds each figure to the specification |
+| signoff | the project's sign-off command (`signoff help`), installed on the machine image. It runs the benches at tt, slow and fast, the 30-sample mismatch run, and holds each figure to the specification |
 | Python 3 with numpy, pytest, matplotlib | the measurement code in meas/, its tests, the plots |
 
 sky130A is expected under $PDK_ROOT.

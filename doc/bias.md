@@ -53,7 +53,7 @@ All figures are from the schematic, on this revision. Bench startup runs the who
 | --- | --- | --- | --- |
 | iref_ua, least of the two ramps (row: at least 1 uA) | 4.51 uA | 3.10 uA | 6.44 uA |
 
-Bench dac reads IB from one cell's current source at each of the 16 codes in the whole circuit (`signoff sim signoff/bitimage_filter.toml dac --corner CORNER --samples 0`; it has no row).
+Bench dac reads IB from one cell's current source at each of the 16 codes in the whole circuit (`signoff sim signoff/bitimage_filter.toml dac --corner CORNER --samples 0`, no row).
 
 | Figure (bench dac) | tt | slow | fast |
 | --- | --- | --- | --- |

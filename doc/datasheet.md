@@ -21,10 +21,10 @@ A complex Gm-C bandpass filter for the 2 MHz low-IF Bluetooth channel, fed by th
 | Temperature | -40 to 105 C |
 | Source at each input pin | 20 uA DC, 200 kohm and 0.5 pF to ground |
 | Load at each output pin | 1 pF to ground |
-| Input pin voltage | 1.33 V at tt, 1.35 V at slow (ac bench operating point); the mixer's output must stay saturated there |
+| Input pin voltage | 1.33 V at tt, 1.35 V at slow (ac bench operating point), where the mixer's output must still be saturated |
 | Output common mode | vcm: 0.33 V at tt, 0.22 V at slow, 0.46 V at fast (gm bench) |
 | Transimpedance | (v(oip) - v(oin)) / i, with i the mixed-mode input current (i(iip) - i(iin))/2 |
-| Signal for 100 mV differential peak at the output | 1.05 uA mixed-mode at tt (im3 bench) |
+| Signal for 100 mV differential peak at the output | 0.99 uA mixed-mode at tt (im3 bench) |
 | Time from the start of a 5 us supply ramp to every node common mode within 2 mV of vcm | 20 us at tt, 25 us at slow, 15 us at fast (bench powerup) |
 
 ## Trim
@@ -34,6 +34,20 @@ The code scales the cell current geometrically, IB = 0.40 I0 4^(code/15), so eac
 ## Curves
 
 doc/response.png is the transimpedance of the I output at tt for the signal and for the image, from `make plots` (the ac bench at tt, code 7).
+
+## Node admittances
+
+The nodes bench injects a differential current into each of the six nodes in turn, with the receivers and the source impedance in place, and inverts the 6 x 6 impedance matrix at 2 MHz (`signoff sim signoff/bitimage_filter.toml nodes --corner CORNER --samples 0`, no row). The MIM capacitors are sized from it.
+
+| Figure | tt (code 7) | slow (code 14) | fast (code 2) |
+| --- | --- | --- | --- |
+| g, mixed-mode | 4.71 uS | 5.93 uS | 4.18 uS |
+| Phase of g at 2 MHz | 0.11 deg | 0.20 deg | 0.08 deg |
+| C1, C2, C3 (differential) | 1.50, 3.00, 1.50 pF | 1.98, 3.67, 1.81 pF | 1.29, 2.63, 1.36 pF |
+| Node 1, 2, 3 conductance over g | 0.99, 0.13, 0.90 | 1.20, 0.37, 1.05 | 0.95, 0.08, 0.88 |
+| Coupling conductances over g | 4, 8, 4 | 4, 8, 4 | 4, 8, 4 |
+
+The capacitance ratio holds at tt by design. At slow node 1 is 9% heavier than node 3 and at fast 5% lighter, because node 1's 1 pF ballast is MIM and follows the cap corner while node 3's 1 pF load does not.
 
 ## Blocks
 
@@ -48,5 +62,5 @@ doc/response.png is the transimpedance of the I output at tt for the signal and 
 
 - IM3 at slow misses its row (README). Node 1 swings 1.6 times the output there, and the two-tone test takes it out of the headroom window (doc/headroom.md).
 - During the supply ramp the internal nodes rise towards vdd for a few microseconds, until the CMFB loops and their start-up followers take hold.
-- The noise figure at slow (5.2 pA/rtHz) is over the stretch goal of 5 pA/rtHz.
+- The noise figure at slow (5.03 pA/rtHz) is just over the stretch goal of 5 pA/rtHz.
 - The crossings of the supply and temperature ranges have not been run.

@@ -10,9 +10,9 @@ The loads run at VDS of 0.20 to 0.34 V, between vcm and the bottom of the headro
 
 ## Fix
 
-- The tenth-scale damping cell on node 2 is removed. The loads' own loss there (0.25 g at tt, 0.5 g at slow) exceeds the 0.1 g it was meant to add.
+- The tenth-scale damping cell on node 2 is replaced by one with crossed inputs. The loads' own loss there (0.25 g at tt, 0.5 g at slow) exceeds the 0.1 g the damping cell was meant to add, and the crossed cell takes about 0.13 g of it away, which leaves 0.13 g at tt.
 - Each termination is a unit cell less two tenth-scale cells with crossed inputs, which takes out about 0.27 g. The loads' loss takes its place, so the total termination is 0.9 to 1.0 g at tt and about 1.2 g at slow.
 - vcm follows the middle of the headroom window, which puts the loads at 0.34 V at tt and lowers their loss there.
 - The MIM capacitors are set from the node admittance run (bench nodes), because the devices add 0.4 to 0.7 pF to each node, which is 25 to 40% of its capacitance.
 
-The ac bench then gives 99.8 dBohm at tt and 94.8 dBohm at slow.
+The figures that the ac bench gives after these changes are in the README.

@@ -10,9 +10,15 @@ The unit cell stacks a PMOS current source, the input device and its NMOS load b
 | vcm from the bias replica | 0.18 to 0.27 V window, middle | 0.218 V | 0.337 V |
 | Least VDS - VDSAT of the sources at vcm + 0.10 V | | 9 mV | 156 mV |
 | Least VDS - VDSAT of the loads at vcm - 0.10 V (32/8) | | 36 mV | 151 mV |
-| Swing per side at the IM3 test | 0.10 V | 0.10 V at the output, 0.16 V at node 1 | 0.10 V at the output, 0.12 V at node 1 |
+| Swing per side at the IM3 test | 0.10 V | 0.10 V at the output, 0.14 V at node 1 | 0.10 V at the output, 0.11 V at node 1 |
 | Receiver pin, from the ac bench's operating point | at most 1.42 V | 1.35 V | 1.33 V |
 
-Two things differ from the plan. The current source needs 0.11 V of VDSAT rather than 0.08 V, because a weak-inversion source of the same current is too large for its drain capacitance and its matching. And node 1 swings more than the output, because the loads' output conductance puts a loss of 0.25 g (tt) to 0.5 g (slow) on node 2, and the ladder then needs a larger voltage on node 1 to drive the same output (V1/V3 is about 1 + gd/g). At slow the two-tone test therefore takes node 1 about 60 mV past the window, and the im3 bench at slow misses its row (listed in signoff/pending).
+Three things differ from the plan, and together they make the im3 bench at slow miss its row (listed in signoff/pending).
+
+- The current source needs 0.11 V of VDSAT rather than 0.08 V, because a weak-inversion source of the same current is too large for its drain capacitance and its matching.
+- Node 1 swings more than the output, because the loads' output conductance leaves a loss of 0.13 g (tt) to 0.37 g (slow) on node 2 after its trim cell, and the ladder then needs a larger voltage on node 1 to drive the same output (V1/V3 is about 1 + gd/g, 1.13 at tt and 1.42 at slow from an ac run of the ac bench's deck).
+- Near the bottom of the window the loads' output conductance rises steeply, so the two-tone peaks draw a rectified common-mode current. In the im3 bench at slow the node common modes ripple by 30 to 50 mV either way, which the CMFB loops (unity gain near 0.14 MHz at slow) do not remove, and which takes the remaining headroom.
+
+Cutting the node 2 loss from 0.5 g to 0.37 g at slow, which lowered node 1's swing by 10%, left IM3 at slow where it was (-17.2 dBc against -17.3 dBc), so the third point dominates there.
 
 At tt the window is wide: the nodes can move 0.15 V either way before a device leaves saturation.
