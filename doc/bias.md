@@ -59,8 +59,8 @@ Bench dac reads IB from one cell's current source at each of the 16 codes in the
 | --- | --- | --- | --- |
 | IB at code 0 | 1.78 uA | 1.14 uA | 2.64 uA |
 | IB at code 7 | 3.36 uA | 2.17 uA | 4.95 uA |
-| IB at code 15 | 6.94 uA | 4.51 uA | 10.13 uA |
-| IB code 15 over code 0 (4.0 nominal) | 3.90 | 3.97 | 3.84 |
+| IB at code 15 | 6.93 uA | 4.51 uA | 10.12 uA |
+| IB code 15 over code 0 (4.0 nominal) | 3.90 | 3.96 | 3.83 |
 | Least and largest step | 8.4 and 10.1 % | 8.5 and 10.4 % | 8.4 and 9.9 % |
 
 Every step is positive at every corner, so the DAC is monotonic, and a step of 8.3 to 10.5% in IB is 4.1 to 5.1% in g. The trim of the whole filter picks codes 7, 14 and 2 at tt, slow and fast (ac bench), so slow has one code in hand.
@@ -71,4 +71,4 @@ With the start-up kick device's gate tied to vss, the first cut's start-up bench
 
 - The forward current of the wells at fast (0.30 uA for 46 cells) and the supply current of the bias alone were measured on the first cut, before the cells were doubled, and have not been measured again.
 - The crossings of the supply and temperature ranges, supply rejection and the vgc follower's loop gain have not been run.
-- vgc follows vcm, so the receiver pins sit at vgc plus the common-gate device's VSG, 1.33 V at tt and 1.35 V at slow in the ac bench's operating point, below the mixer's 1.42 V. The crossings have not been checked.
+- vgc follows vcm, so the receiver pins sit at vgc plus the common-gate device's VSG, 1.33 V at tt and 1.34 V at slow in the ac bench's operating point, below the mixer's 1.42 V. The crossings have not been checked.

@@ -21,7 +21,7 @@ A complex Gm-C bandpass filter for the 2 MHz low-IF Bluetooth channel, fed by th
 | Temperature | -40 to 105 C |
 | Source at each input pin | 20 uA DC, 200 kohm and 0.5 pF to ground |
 | Load at each output pin | 1 pF to ground |
-| Input pin voltage | 1.33 V at tt, 1.35 V at slow (ac bench operating point), where the mixer's output must still be saturated |
+| Input pin voltage | 1.33 V at tt, 1.34 V at slow (ac bench operating point), where the mixer's output must still be saturated |
 | Output common mode | vcm: 0.33 V at tt, 0.22 V at slow, 0.46 V at fast (gm bench) |
 | Transimpedance | (v(oip) - v(oin)) / i, with i the mixed-mode input current (i(iip) - i(iin))/2 |
 | Signal for 100 mV differential peak at the output | 0.99 uA mixed-mode at tt (im3 bench) |
@@ -60,7 +60,8 @@ The capacitance ratio holds at tt by design. At slow node 1 is 9% heavier than n
 
 ## Limitations
 
-- IM3 at slow misses its row (README). Node 1 swings 1.6 times the output there, and the two-tone test takes it out of the headroom window (doc/headroom.md).
+- IM3 at slow misses its row (README). Node 1 swings 1.42 times the output there, and the loads near the bottom of the headroom window turn the two-tone peaks into a common-mode ripple of 30 to 50 mV (doc/headroom.md).
 - During the supply ramp the internal nodes rise towards vdd for a few microseconds, until the CMFB loops and their start-up followers take hold.
 - The noise figure at slow (5.03 pA/rtHz) is just over the stretch goal of 5 pA/rtHz.
 - The crossings of the supply and temperature ranges have not been run.
+- The noise bench has not been checked for the bias's res_high_po resistors making noise in .noise, so their share of the figure is unverified.
