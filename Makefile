@@ -1,28 +1,68 @@
 CONFIG := signoff/bitimage_filter.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac im3 idd tran noise cmfb startup gm dac nodes powerup
+ROW_BENCHES := ac im3 idd tran noise cmfb startup
+RUN_JOBS ?= 7
 
-.PHONY: deps run test unit signoff plots $(BENCHES)
+.PHONY: deps run test unit signoff layout layout-png plots crossings im3-mismatch mixer-current mismatch-doc $(BENCHES)
 
 deps:
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-# The filter at typical: every bench once at tt, with no mismatch samples.
-run: deps
-	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; done
+# The filter at typical: the benches that have rows, side by side at tt with no mismatch samples, then
+# their table. The run has its own folder, so it cannot empty that of a single bench target running beside it.
+run: deps layout
+	@status=0; signoff sim $(CONFIG) $(ROW_BENCHES) --corner tt --samples 0 -j $(RUN_JOBS) --out build/run || status=1; \
+	echo; cat build/run/spec/table.md || status=1; exit $$status
 
-# The README's test command: the measurement code's tests, then the whole sign-off.
-test: deps unit signoff
+# The README's test command: the measurement code's tests, then the whole sign-off of every configuration.
+test: deps unit layout signoff
 
 unit:
 	python3 -m pytest -q tests
 
-signoff:
+signoff: layout
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner tt --samples 0
+
+# Crossings of the specification's ranges, outside CI, at most 3 ngspice runs at once. Every run is
+# recorded in doc/crossings.md, failures too, and any failure fails the target once the file is written.
+CROSSINGS := crossings/crossings.toml
+CROSSING_CORNERS := ss_cold_rc_low,ff_hot_rc_high,ff_hot_rc_low,ss_cold_high_vdd_rc_high,tt_rc_high,tt_rc_low
+
+crossings: deps layout
+	mkdir -p build/crossings
+	-signoff sim $(CROSSINGS) gm dac cmfb startup ac --corner $(CROSSING_CORNERS) --samples 0 -j 3 \
+		--out build/crossings/benches > build/crossings/benches.log 2>&1
+	-signoff sim $(CROSSINGS) ac_code --corner $(CROSSING_CORNERS) --at code=0,7,15 --samples 0 -j 3 \
+		--out build/crossings/codes > build/crossings/codes.log 2>&1
+	python3 crossings/report.py
+
+# The ac bench at tt with the mixer's DC current 20% low and 20% high, outside CI.
+mixer-current: deps layout
+	signoff sim $(CONFIG) ac --corner tt --at imix=1.6e-5,2.4e-5 --samples 0 -j 2 --out build/mixer_current
+
+# The mismatch statistics of the last sign-off run (build/signoff/bitimage_filter), into doc/mismatch.md.
+mismatch-doc:
+	python3 doc/mismatch.py build/signoff/bitimage_filter doc/mismatch.md
+
+# IM3 at slow with 10 fixed-seed mismatch samples, outside CI. Every sample is recorded in doc/im3_mismatch.md.
+im3-mismatch: deps layout
+	-signoff sim $(CONFIG) im3 --corner slow --samples 10 -j 4 --out build/im3_mismatch > build/im3_mismatch.log 2>&1
+	python3 doc/im3_mismatch.py build/im3_mismatch doc/im3_mismatch.md
+
+# The drawn pole 1 core and its schematic for LVS, joined from ip/ without the estimated wire loads.
+layout:
+	@test -n "$(PYTHON_EXE)" || { echo "error: PYTHON_EXE (a Python with the klayout module) is not set" >&2; exit 1; }
+	$(PYTHON_EXE) layout/bif_pole1.py
+	python3 layout/join_schematic.py
+
+layout-png: layout
+	klayout -zz -r layout/render_png.py -rd gds=build/gds/bif_pole1.gds -rd png=doc/layout_pole1.png
 
 # Datasheet curves, from the ac bench at tt.
 plots: deps

@@ -1,7 +1,6 @@
 bitimage-filter complex response
 .param code=7
 .param phase_i=0
-.include $ROOT/ip/bif_pole1.sp
 .include $ROOT/ip/bif_pole2.sp
 .include $ROOT/ip/bif_pole3.sp
 .include $ROOT/ip/bitimage_filter.sp
@@ -19,10 +18,23 @@ isig_qn 0 iqn dc 0 ac 1u 90
 set wr_vecnames
 set wr_singlescale
 op
-let vcm_out = (v(oip) + v(oin))/2
-let vcm_node1 = (v(xdut.n1ip) + v(xdut.n1in))/2
-let vcm_node2 = (v(xdut.n2ip) + v(xdut.n2in))/2
-print vcm_out vcm_node1 vcm_node2 v(xdut.vcm) v(iip)
+
+* COMMON-MODE OFFSETS
+* Each node's common mode less vcm, in mV, and the I input pin.
+let offset = ((v(xdut.n1ip) + v(xdut.n1in))/2 - v(xdut.vcm))*1000
+echo "cm_offset_n1i_mv = $&offset"
+let offset = ((v(xdut.n1qp) + v(xdut.n1qn))/2 - v(xdut.vcm))*1000
+echo "cm_offset_n1q_mv = $&offset"
+let offset = ((v(xdut.n2ip) + v(xdut.n2in))/2 - v(xdut.vcm))*1000
+echo "cm_offset_n2i_mv = $&offset"
+let offset = ((v(xdut.n2qp) + v(xdut.n2qn))/2 - v(xdut.vcm))*1000
+echo "cm_offset_n2q_mv = $&offset"
+let offset = ((v(oip) + v(oin))/2 - v(xdut.vcm))*1000
+echo "cm_offset_n3i_mv = $&offset"
+let offset = ((v(oqp) + v(oqn))/2 - v(xdut.vcm))*1000
+echo "cm_offset_n3q_mv = $&offset"
+let pin = v(iip)
+echo "pin_v = $&pin"
 ac lin 701 0.5meg 4meg
 let i_re = real(v(oip) - v(oin))
 let i_im = imag(v(oip) - v(oin))

@@ -3,7 +3,6 @@ bitimage-filter common-mode loop gain
 .param loop=1
 .param inject_v=0
 .param inject_i=0
-.include $ROOT/ip/bif_pole1.sp
 .include $ROOT/ip/bif_pole2.sp
 .include $ROOT/ip/bif_pole3.sp
 .include broken_top.sp

@@ -19,16 +19,22 @@ vtrim3 trim3 0 {vdd*bit3}
 xbias trim3 trim2 trim1 trim0 vbp vbn vnw vcm vgc vdd vss bif_bias
 
 * LOAD REFERENCE
-* A second cell with its outputs tied to its load gates sets vcmfb where each load carries IB, as the
-* node's CMFB loop does at rest.
-xreference vcm vcm vcmfb vcmfb vbp vnw vcmfb vdd vss bif_gm
+* A second cell with its own CMFB amplifier sets vcmfb where its loads carry IB with their drains at vcm,
+* as on a node of the filter. The capacitors stand for the node's ballast and the load gates of its cells.
+ecopy cmc 0 vcm 0 1
+xreference cmc cmc refp refn vbp vnw vcmfb vdd vss bif_gm
+xreference_cmfb refp refn vcm vcmfb vbp vnw vdd vss bif_cmfb
+cref_p refp 0 1p
+cref_n refn 0 1p
+cref_gates vcmfb 0 20p
 
 * CELL UNDER TEST
 xdut inp inn outp outn vbp vnw vcmfb vddc vss bif_gm
 
 * INPUT DRIVE
-* Held about the bias's own vcm; vshift_in and vshift_out move the common modes for the margin table.
-vshift_in cmi vcm 0
+* Held about a copy of vcm, so that no bench current reaches the bias's own vcm node. vshift_in and
+* vshift_out move the common modes for the margin table.
+vshift_in cmi cmc 0
 vdiff x xa dc 0 ac 1
 vtone1 xa xb dc 0 sin(0 {tone} 1.95meg)
 vtone2 xb 0 dc 0 sin(0 {tone} 2.05meg)
@@ -36,7 +42,7 @@ einp inp cmi x 0 0.5
 einn inn cmi x 0 -0.5
 
 * OUTPUTS HELD AT THE NODE COMMON MODE
-vshift_out cmo vcm 0
+vshift_out cmo cmc 0
 vop outp cmo dc 0 ac 0
 von outn cmo dc 0 ac 0
 
@@ -56,6 +62,8 @@ let vcmv = v(vcm)
 echo "vcm_v = $&vcmv"
 let fb = (v(xdut.s1)+v(xdut.s2))/2 - v(vnw)
 echo "well_forward_v = $&fb"
+let refoff = ((v(refp)+v(refn))/2 - v(vcm))*1000
+echo "reference_offset_mv = $&refoff"
 
 * TRANSCONDUCTANCE AND PHASE
 * g is the mixed-mode figure, half of i(outp) - i(outn) per volt of differential input.

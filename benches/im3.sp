@@ -2,7 +2,6 @@ bitimage-filter two-tone intermodulation
 .param code=7
 .param tone1=1u
 .param tone2=1u
-.include $ROOT/ip/bif_pole1.sp
 .include $ROOT/ip/bif_pole2.sp
 .include $ROOT/ip/bif_pole3.sp
 .include $ROOT/ip/bitimage_filter.sp
@@ -24,10 +23,82 @@ itone2_qn 0 iqn sin(0 {tone2} 2.05meg 0 0 180)
 .control
 set wr_vecnames
 set wr_singlescale
-save oip oin oqp oqn
+save oip oin oqp oqn xdut.n1ip xdut.n1in xdut.n1qp xdut.n1qn xdut.n2ip xdut.n2in xdut.n2qp xdut.n2qn
+save @m.xdut.xpole2.xmain_i1.xsource_p.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xpole2.xmain_i1.xsource_p.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xpole2.xmain_i1.xsource_n.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xpole2.xmain_i1.xsource_n.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xpole2.xmain_q1.xsource_p.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xpole2.xmain_q1.xsource_p.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xpole2.xmain_q1.xsource_n.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xpole2.xmain_q1.xsource_n.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xreceiver_i.xfold_p5.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xreceiver_i.xfold_p5.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xreceiver_i.xfold_n5.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xreceiver_i.xfold_n5.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xreceiver_q.xfold_p5.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xreceiver_q.xfold_p5.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xreceiver_q.xfold_n5.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xreceiver_q.xfold_n5.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xpole3.xmain_i2.xsource_p.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xpole3.xmain_i2.xsource_p.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xpole3.xmain_i2.xsource_n.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xpole3.xmain_i2.xsource_n.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xpole3.xmain_q2.xsource_p.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xpole3.xmain_q2.xsource_p.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xpole3.xmain_q2.xsource_n.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xpole3.xmain_q2.xsource_n.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xpole2.xmain_i1.xload_p.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xpole2.xmain_i1.xload_p.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xpole2.xmain_i1.xload_n.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xpole2.xmain_i1.xload_n.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xpole2.xmain_q1.xload_p.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xpole2.xmain_q1.xload_p.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xpole2.xmain_q1.xload_n.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xpole2.xmain_q1.xload_n.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xpole2.xmain_i3.xsource_p.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xpole2.xmain_i3.xsource_p.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xpole2.xmain_i3.xsource_n.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xpole2.xmain_i3.xsource_n.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xpole2.xmain_q3.xsource_p.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xpole2.xmain_q3.xsource_p.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xpole2.xmain_q3.xsource_n.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xpole2.xmain_q3.xsource_n.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xpole3.xmain_i2.xload_p.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xpole3.xmain_i2.xload_p.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xpole3.xmain_i2.xload_n.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xpole3.xmain_i2.xload_n.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xpole3.xmain_q2.xload_p.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xpole3.xmain_q2.xload_p.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xpole3.xmain_q2.xload_n.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xpole3.xmain_q2.xload_n.msky130_fd_pr__nfet_01v8[vdsat]
 tran 2n 50u 0 2n
 let out_i = v(oip) - v(oin)
 let out_q = v(oqp) - v(oqn)
 wrdata im3.txt out_i out_q
+
+* NODE VOLTAGES AND SATURATION MARGINS
+* Every node side, and the least VDS - VDSAT of four sources fed by each node (drains of the cells of
+* poles 2 and 3) and of four loads on it (node 1: the receivers' folded sources on its CMFB line).
+let n1ip = v(xdut.n1ip)
+let n1in = v(xdut.n1in)
+let n1qp = v(xdut.n1qp)
+let n1qn = v(xdut.n1qn)
+let n2ip = v(xdut.n2ip)
+let n2in = v(xdut.n2in)
+let n2qp = v(xdut.n2qp)
+let n2qn = v(xdut.n2qn)
+let n3ip = v(oip)
+let n3in = v(oin)
+let n3qp = v(oqp)
+let n3qn = v(oqn)
+let m0 = abs(@m.xdut.xpole2.xmain_i1.xsource_p.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xpole2.xmain_i1.xsource_p.msky130_fd_pr__pfet_01v8[vdsat])
+let m1 = abs(@m.xdut.xpole2.xmain_i1.xsource_n.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xpole2.xmain_i1.xsource_n.msky130_fd_pr__pfet_01v8[vdsat])
+let m2 = abs(@m.xdut.xpole2.xmain_q1.xsource_p.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xpole2.xmain_q1.xsource_p.msky130_fd_pr__pfet_01v8[vdsat])
+let m3 = abs(@m.xdut.xpole2.xmain_q1.xsource_n.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xpole2.xmain_q1.xsource_n.msky130_fd_pr__pfet_01v8[vdsat])
+let margin_src_n1 = (m0 + m1 - abs(m0 - m1))/2
+let margin_src_n1 = (margin_src_n1 + m2 - abs(margin_src_n1 - m2))/2
+let margin_src_n1 = (margin_src_n1 + m3 - abs(margin_src_n1 - m3))/2
+let m0 = abs(@m.xdut.xreceiver_i.xfold_p5.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xreceiver_i.xfold_p5.msky130_fd_pr__nfet_01v8[vdsat])
+let m1 = abs(@m.xdut.xreceiver_i.xfold_n5.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xreceiver_i.xfold_n5.msky130_fd_pr__nfet_01v8[vdsat])
+let m2 = abs(@m.xdut.xreceiver_q.xfold_p5.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xreceiver_q.xfold_p5.msky130_fd_pr__nfet_01v8[vdsat])
+let m3 = abs(@m.xdut.xreceiver_q.xfold_n5.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xreceiver_q.xfold_n5.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_load_n1 = (m0 + m1 - abs(m0 - m1))/2
+let margin_load_n1 = (margin_load_n1 + m2 - abs(margin_load_n1 - m2))/2
+let margin_load_n1 = (margin_load_n1 + m3 - abs(margin_load_n1 - m3))/2
+let m0 = abs(@m.xdut.xpole3.xmain_i2.xsource_p.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xpole3.xmain_i2.xsource_p.msky130_fd_pr__pfet_01v8[vdsat])
+let m1 = abs(@m.xdut.xpole3.xmain_i2.xsource_n.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xpole3.xmain_i2.xsource_n.msky130_fd_pr__pfet_01v8[vdsat])
+let m2 = abs(@m.xdut.xpole3.xmain_q2.xsource_p.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xpole3.xmain_q2.xsource_p.msky130_fd_pr__pfet_01v8[vdsat])
+let m3 = abs(@m.xdut.xpole3.xmain_q2.xsource_n.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xpole3.xmain_q2.xsource_n.msky130_fd_pr__pfet_01v8[vdsat])
+let margin_src_n2 = (m0 + m1 - abs(m0 - m1))/2
+let margin_src_n2 = (margin_src_n2 + m2 - abs(margin_src_n2 - m2))/2
+let margin_src_n2 = (margin_src_n2 + m3 - abs(margin_src_n2 - m3))/2
+let m0 = abs(@m.xdut.xpole2.xmain_i1.xload_p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xpole2.xmain_i1.xload_p.msky130_fd_pr__nfet_01v8[vdsat])
+let m1 = abs(@m.xdut.xpole2.xmain_i1.xload_n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xpole2.xmain_i1.xload_n.msky130_fd_pr__nfet_01v8[vdsat])
+let m2 = abs(@m.xdut.xpole2.xmain_q1.xload_p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xpole2.xmain_q1.xload_p.msky130_fd_pr__nfet_01v8[vdsat])
+let m3 = abs(@m.xdut.xpole2.xmain_q1.xload_n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xpole2.xmain_q1.xload_n.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_load_n2 = (m0 + m1 - abs(m0 - m1))/2
+let margin_load_n2 = (margin_load_n2 + m2 - abs(margin_load_n2 - m2))/2
+let margin_load_n2 = (margin_load_n2 + m3 - abs(margin_load_n2 - m3))/2
+let m0 = abs(@m.xdut.xpole2.xmain_i3.xsource_p.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xpole2.xmain_i3.xsource_p.msky130_fd_pr__pfet_01v8[vdsat])
+let m1 = abs(@m.xdut.xpole2.xmain_i3.xsource_n.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xpole2.xmain_i3.xsource_n.msky130_fd_pr__pfet_01v8[vdsat])
+let m2 = abs(@m.xdut.xpole2.xmain_q3.xsource_p.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xpole2.xmain_q3.xsource_p.msky130_fd_pr__pfet_01v8[vdsat])
+let m3 = abs(@m.xdut.xpole2.xmain_q3.xsource_n.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xpole2.xmain_q3.xsource_n.msky130_fd_pr__pfet_01v8[vdsat])
+let margin_src_n3 = (m0 + m1 - abs(m0 - m1))/2
+let margin_src_n3 = (margin_src_n3 + m2 - abs(margin_src_n3 - m2))/2
+let margin_src_n3 = (margin_src_n3 + m3 - abs(margin_src_n3 - m3))/2
+let m0 = abs(@m.xdut.xpole3.xmain_i2.xload_p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xpole3.xmain_i2.xload_p.msky130_fd_pr__nfet_01v8[vdsat])
+let m1 = abs(@m.xdut.xpole3.xmain_i2.xload_n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xpole3.xmain_i2.xload_n.msky130_fd_pr__nfet_01v8[vdsat])
+let m2 = abs(@m.xdut.xpole3.xmain_q2.xload_p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xpole3.xmain_q2.xload_p.msky130_fd_pr__nfet_01v8[vdsat])
+let m3 = abs(@m.xdut.xpole3.xmain_q2.xload_n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xpole3.xmain_q2.xload_n.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_load_n3 = (m0 + m1 - abs(m0 - m1))/2
+let margin_load_n3 = (margin_load_n3 + m2 - abs(margin_load_n3 - m2))/2
+let margin_load_n3 = (margin_load_n3 + m3 - abs(margin_load_n3 - m3))/2
+wrdata im3_nodes.txt n1ip n1in n1qp n1qn n2ip n2in n2qp n2qn n3ip n3in n3qp n3qn
+wrdata im3_margins.txt margin_src_n1 margin_load_n1 margin_src_n2 margin_load_n2 margin_src_n3 margin_load_n3
 .endc
 .end

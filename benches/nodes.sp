@@ -1,7 +1,6 @@
 bitimage-filter node admittances
 .param code=7
 .param node=1
-.include $ROOT/ip/bif_pole1.sp
 .include $ROOT/ip/bif_pole2.sp
 .include $ROOT/ip/bif_pole3.sp
 .include $ROOT/ip/bitimage_filter.sp

@@ -1,6 +1,5 @@
 bitimage-filter common-mode settling after a supply ramp
 .param code=7
-.include $ROOT/ip/bif_pole1.sp
 .include $ROOT/ip/bif_pole2.sp
 .include $ROOT/ip/bif_pole3.sp
 .include $ROOT/ip/bitimage_filter.sp

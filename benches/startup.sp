@@ -1,7 +1,6 @@
 bitimage-filter bias start-up from a fast and a slow supply ramp
 .param code=7
 .param ramp=1u
-.include $ROOT/ip/bif_pole1.sp
 .include $ROOT/ip/bif_pole2.sp
 .include $ROOT/ip/bif_pole3.sp
 .include $ROOT/ip/bitimage_filter.sp

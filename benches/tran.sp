@@ -2,7 +2,6 @@ bitimage-filter power-up and image rejection in transient
 .param code=7
 .param tone=0.5u
 .param phase_i=90
-.include $ROOT/ip/bif_pole1.sp
 .include $ROOT/ip/bif_pole2.sp
 .include $ROOT/ip/bif_pole3.sp
 .include $ROOT/ip/bitimage_filter.sp

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed once, before any circuit existed, by reviewers who had no part in it. They worked
 concrete cases through the plan and its node equations and reported ten faults, each with a failing case.
 The table keeps each fault, its fix, and the test or run that now covers it. Figures are from the sign-off
-run named in the README (schematic, after trim).
+run named in the README (after trim, with pole 1 extracted).
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ run named in the README (schematic, after trim).
      - fatal
      - Two triode devices in parallel between the sources, each gated by one input (bif_gm).
      - gm bench at every corner: DC sweep over plus and minus 0.3 V, printing g_flat_pct and ipeak_ua.
-       The peak current is met. The flatness over plus and minus 0.2 V is 1.6% at tt against the 1%
+       The peak current is met. The flatness over plus and minus 0.2 V is 1.4% at tt against the 1%
        budget, and stays open.
    * - 2
      - pfet_01v8 has a threshold of 1.14 V at slow, so the stack needs 1.80 V against 1.62 V.
@@ -29,15 +29,15 @@ run named in the README (schematic, after trim).
      - Forward bias on the cells' n-well (vnw), weak or moderate inversion sources and loads, vcm from a
        replica in the middle of the window.
      - gm bench at slow with slow's code, printing the least VDS - VDSAT of each device kind with the nodes
-       at vcm plus and minus 0.10 V (all positive). The im3 bench at slow fails (see finding 3), because
-       the loads near the bottom of the window and the sources near its top compress the two-tone signal.
-       The cmfb bench runs at slow.
+       at vcm plus and minus 0.10 V (all positive). The im3 bench at slow fails (see cases 3, 11 and 12),
+       because the loads near the bottom of the window and the sources near its top compress the two-tone
+       signal. The cmfb bench runs at slow.
    * - 3
      - The coupling cells multiply the filter's IM3 to 7.7 times one cell's, -30.8 dBc at 2.5 uA.
      - fatal
      - IB of 3.4 uA per side, cell budget of -55 dBc with two 100 mV tones.
      - gm bench im3_dbc at every corner (met at tt and slow). im3 bench at tt and slow: met at tt
-       (-37.8 dBc), missed at slow (-17.2 dBc), listed in signoff/pending.
+       (-38.8 dBc), missed at slow (-22.2 dBc), listed in signoff/pending.
    * - 4
      - A flat top and the fixed 1 pF load push the peak 170 to 190 kHz off the band middle at slow.
      - fatal
@@ -58,13 +58,13 @@ run named in the README (schematic, after trim).
      - Compensation per node by its own load: the CMFB output is high-impedance and the gate capacitance
        of the loads on vctl is the dominant pole. The 1 pF ballast capacitors on nodes 1 and 2 are kept.
      - cmfb bench at every corner, breaking all six loops by voltage and current injection with the
-       receivers, sources and loads in place (51 to 84 degrees).
+       receivers, sources and loads in place (53 to 87 degrees).
    * - 7
      - A lead of 0.36 degrees of g at 2 MHz moves the peak by 3.8% from a model without phase.
      - serious
      - Phase budget of 0.2 degrees, source nodes balanced by the input devices' gate area.
-     - gm bench printing the phase at 1.5, 2 and 2.5 MHz at every corner (0.09 degrees at tt, 0.21 at slow),
-       and nodes bench printing the phase of g in the filter. The budget is exceeded at slow. The model's phase term comes with the model.
+     - gm bench printing the phase at 1.5, 2 and 2.5 MHz at every corner (0.11 degrees at tt, 0.18 at slow),
+       and nodes bench printing the phase of g in the filter. The model's phase term comes with the model.
    * - 8
      - A 0.7% cell match needs large devices whose capacitance gives the lead of finding 7.
      - serious
@@ -83,3 +83,83 @@ run named in the README (schematic, after trim).
      - Full-precision data, least-squares parabola over the points within 0.1 dB of the maximum, no peak
        on a sweep end.
      - tests/test_response.py: flat top with a known tilt, exact ties, a maximum on either end (must fail).
+
+Second review and later findings
+--------------------------------
+
+A second reading of the plan, again with nothing simulated, found case 11. Cases 12 to 17 were found
+later in the circuits, the benches and the measurement code, each worked out from the netlists and a
+short run. Each has its test or run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 40
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its status
+   * - 11
+     - The headroom and IM3 budgets at slow assume different overdrives. The cell's IM3 needs IB/g of
+       0.7 V, so U = 0.20 V at alpha = 3.5, not the 0.13 V of the headroom budget, and the vcm window at
+       slow shrinks from 0.18 to 0.27 V to 0.18 to 0.20 V.
+     - fatal
+     - Well forward bias at half the input's VSG from a second replica stack (0.58 V at slow, held near
+       0.38 V at fast by the junctions' own current), beta ratio kept at 9.1. This wins about 50 mV at slow,
+       which is not enough (doc/headroom.md).
+     - im3 bench at slow and tt (row im3), printing tones, IM3 and common-mode ripple of every node and
+       the least saturation margin of the sources and loads over the window; gm bench margins at every
+       corner. Still open at slow (-22.2 dBc), listed in signoff/pending with three recorded attempts.
+   * - 12
+     - The im3 bench at slow gives -17.2 dBc. Node 1 swings 1.4 to 1.6 times the output, and 12 to 24 mV
+       of common-mode ripple at 100 kHz and 4 MHz rides on every node.
+     - fatal
+     - Diagnosis: the loads' output conductance rises from 0.5 to 5 uS between 0.2 and 0.1 V of VDS at
+       slow, against g = 5.7 uS, so the nodes carry a conductance that moves with the signal even while
+       every device is in saturation. See case 11 for the fix tried.
+     - The compression figures of the im3 bench (doc/headroom.md), and `make im3-mismatch`, 10 fixed-seed
+       samples at slow (doc/im3_mismatch.md). Open.
+   * - 13
+     - On a flat or rippled top (ss, 1.98 V, -40 C, R and C high) the peak fit is convex at code 0, which
+       stopped the trim, and 40 to 130 kHz off the highest point at the other codes. A rippled top with two
+       separate maxima stopped the trim too.
+     - fatal
+     - The window fit stands only where its vertex is at the top, otherwise a parabola through the highest
+       point and its neighbours. Of two separate maxima the higher is the peak, and a code with two equal
+       ones is passed over by the trim.
+     - tests/test_trim.py (the stored sweep of the failing crossing: code 9, 1.9687 MHz),
+       tests/test_response.py (0.03 dB dip with the higher top on either side, tilted flat top, two
+       separate maxima in both orders, tied maxima).
+   * - 14
+     - The noise bench referred the output noise to the quadrature drive, in which the I and Q inputs add
+       in phase, and read 4.26 instead of 6.03 pA/rtHz at tt.
+     - serious
+     - Noise referred to one input pair with both pairs noisy and independent, through
+       sqrt(abs(Z_II)^2 + abs(Z_QI)^2).
+     - noise bench at every corner (stretch row, now missed at 6.3 to 7.0 pA/rtHz);
+       tests/test_response.py input_noise cases with unequal transimpedances in both orders.
+   * - 15
+     - The gm bench biased its load reference at VDS = 0.66 V and held the outputs from the bias's own vcm,
+       so it read vcm 20 mV high and the load margin at slow 15 mV optimistic.
+     - serious
+     - The reference cell sits at vcm under its own bif_cmfb, and the bench drives and holds from a
+       buffered copy of vcm.
+     - gm bench at every corner, printing reference_offset_mv (under 1 mV) and the margins of
+       doc/headroom.md.
+   * - 16
+     - The fixture fed 13.3 uA net into each pin instead of the 20 uA that the datasheet states, because
+       the 200 kohm returned to ground.
+     - serious
+     - The 200 kohm returns to the pin's DC level, and the folded sources are centred on 20 uA.
+     - Every bench through benches/fixture.sp; `make mixer-current`, the ac bench at tt with 16 and
+       24 uA (datasheet).
+   * - 17
+     - The drawn pole 1 ran its cells at 8% more current than the schematic cells (two 6 um fingers bin
+       apart from a 12 um device), and its node 1 carried 300 fF of wiring per side against 20 fF
+       estimated. The trim then needed the last code at slow.
+     - serious
+     - nf=2 on every copy of the source and load, as drawn; C1 resized from the nodes bench with the
+       extracted core.
+     - nodes bench at tt (C1 = C3 = 1.487 pF, couplings 4.00, 8.00, 4.00 g); LVS of bif_pole1; ac bench on
+       the extracted core at every corner.

@@ -62,30 +62,41 @@ xdac0_invert_n trim0_b trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.
 
 * CELL BIAS LINES
 * Copies of the cell's load and current source, each carrying IB.
-xload_diode nl nl vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xload_sink vbp nl vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xsource_diode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xload_diode nl nl vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 nf=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xload_sink vbp nl vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 nf=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xsource_diode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * RECEIVER BIAS
 * A copy of the cell's load carrying I0, which does not follow the trim code as the mixer's current
 * does not.
 xfold_source vbn gp vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=1.75 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xfold_diode vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xfold_diode vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 nf=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * HEADROOM REPLICA
 * One cell side at rest, with the input's gate and drain both at vcm. The resistors across the
 * source and the load share out what is left of the supply, so vcm sits midway between the two
 * saturation edges. The bottom one is 10% shorter because the source's VDSAT exceeds the load's.
-* The divider across the input device puts vnw a third of its VSG below the source node, which
-* gives more forward bias when cold and less when hot.
-xreplica_source rs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xreplica_source rs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xreplica_input vcm vcm rs vnw sky130_fd_pr__pfet_01v8 w=4.2 l=1.85 ad=1.218 as=1.218 pd=9.18 ps=9.18
-xreplica_load vcm nl vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xreplica_load vcm nl vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 nf=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xreplica_top vdd rs vss sky130_fd_pr__res_high_po w=0.35 l=161
 xreplica_bottom vcm vss vss sky130_fd_pr__res_high_po w=0.35 l=146
-xwell_upper rs vnw vss sky130_fd_pr__res_high_po w=0.35 l=182.5
-xwell_lower vnw vcm vss sky130_fd_pr__res_high_po w=0.35 l=355
+* The divider carries what the well copy's divider does, so the two stacks sit alike.
+xreplica_divider rs vcm vss sky130_fd_pr__res_high_po w=0.35 l=537.5
 xvcm_cap vcm vss sky130_fd_pr__cap_mim_m3_1 w=20 l=25
+
+* WELL REPLICA
+* A second copy of the stack, whose input device is divided in half to give vnw: 0.57 V of forward bias
+* at slow. Hot, where VSG is small and the junctions leak, their current through the lower half lifts
+* vnw and holds the forward bias near 0.35 V. That current lands on this copy's own drain node and
+* leaves vcm alone.
+xwell_source rw vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xwell_input cw cw rw vnw sky130_fd_pr__pfet_01v8 w=4.2 l=1.85 ad=1.218 as=1.218 pd=9.18 ps=9.18
+xwell_load cw nl vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 nf=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xwell_top vdd rw vss sky130_fd_pr__res_high_po w=0.35 l=161
+xwell_bottom cw vss vss sky130_fd_pr__res_high_po w=0.35 l=146
+xwell_upper rw vnw vss sky130_fd_pr__res_high_po w=0.35 l=268.75
+xwell_lower vnw cw vss sky130_fd_pr__res_high_po w=0.35 l=268.75
 
 * VGC BUFFER
 * Unity-gain follower of vcm, so that the receiver's gates never disturb the CMFB reference.

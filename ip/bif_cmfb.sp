@@ -15,17 +15,17 @@ xsense_b1 sumx outn sb1 vnw sky130_fd_pr__pfet_01v8 w=4.2 l=3.7 ad=1.218 as=1.21
 xsense_b2 vctl vcm sb2 vnw sky130_fd_pr__pfet_01v8 w=4.2 l=3.7 ad=1.218 as=1.218 pd=9.18 ps=9.18
 
 * DEGENERATION
-* Two long, narrow devices in series (the kit has no longer bin), so that each pair's transconductance is
-* set by this resistance. The loads on vctl have a large gain of their own, and the amplifier must stay
-* slow against them.
-xdegen_a1a sa1 outp ma1 vnw sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xdegen_a1b ma1 outp sa2 vnw sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xdegen_a2a sa2 vcm ma2 vnw sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xdegen_a2b ma2 vcm sa1 vnw sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xdegen_b1a sb1 outn mb1 vnw sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xdegen_b1b mb1 outn sb2 vnw sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xdegen_b2a sb2 vcm mb2 vnw sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xdegen_b2b mb2 vcm sb1 vnw sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Two long, narrow devices in series (20 um is the kit's longest bin), so that each pair's transconductance
+* is set by this resistance. The loads on vctl have a large gain of their own, and the amplifier must stay
+* slow against them. At 16 um node 3's loop had 45 degrees at ss, 1.98 V, -40 C.
+xdegen_a1a sa1 outp ma1 vnw sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdegen_a1b ma1 outp sa2 vnw sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdegen_a2a sa2 vcm ma2 vnw sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdegen_a2b ma2 vcm sa1 vnw sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdegen_b1a sb1 outn mb1 vnw sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdegen_b1b mb1 outn sb2 vnw sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdegen_b2a sb2 vcm mb2 vnw sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdegen_b2b mb2 vcm sb1 vnw sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * OUTPUT MIRROR
 * vctl is a high-impedance node. The gate capacitance of every load on it is the dominant pole of the

@@ -36,10 +36,10 @@ xcmfb_q n1qp n1qn vcm cmfb_q vbp vnw vdd vss bif_cmfb
 * INTEGRATING CAPACITORS
 * Sized from the nodes bench, so that with every device and wire counted C1 = C3 = C2/2 at tt.
 * C1 is split in two halves of opposite orientation so that each side sees one top and one bottom plate.
-xcap_i1a n1ip n1in sky130_fd_pr__cap_mim_m3_1 w=11.45 l=11.45
-xcap_i1b n1in n1ip sky130_fd_pr__cap_mim_m3_1 w=11.45 l=11.45
-xcap_q1a n1qp n1qn sky130_fd_pr__cap_mim_m3_1 w=11.45 l=11.45
-xcap_q1b n1qn n1qp sky130_fd_pr__cap_mim_m3_1 w=11.45 l=11.45
+xcap_i1a n1ip n1in sky130_fd_pr__cap_mim_m3_1 w=10.09 l=10.09
+xcap_i1b n1in n1ip sky130_fd_pr__cap_mim_m3_1 w=10.09 l=10.09
+xcap_q1a n1qp n1qn sky130_fd_pr__cap_mim_m3_1 w=10.09 l=10.09
+xcap_q1b n1qn n1qp sky130_fd_pr__cap_mim_m3_1 w=10.09 l=10.09
 
 * COMMON-MODE BALLAST
 * 1 pF to vss on each side matches the output load of node 3, so every CMFB loop sees the same load.
@@ -47,11 +47,5 @@ xcm_ip n1ip vss sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 xcm_in n1in vss sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 xcm_qp n1qp vss sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 xcm_qn n1qn vss sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
-
-* WIRE LOAD ESTIMATES
-cwire_n1ip n1ip vss 20f
-cwire_n1in n1in vss 20f
-cwire_n1qp n1qp vss 20f
-cwire_n1qn n1qn vss 20f
 
 .ends bif_pole1

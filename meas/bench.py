@@ -8,12 +8,13 @@ import numpy as np
 
 from meas import MeasureError
 from meas.loop import phase_margin, return_ratio
-from meas.response import att, band_edges, irr_at, irr_min, peak, pick_code
+from meas.response import att, band_edges, input_noise, irr_at, irr_min, peak, pick_code
 from meas.spectrum import im3, irr_tran, tone
 from meas.table import complex_column, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 CODES = range(16)
+FIXTURE_PARAMS = ("imix",)  # benches/fixture.sp defaults that a run may set
 SIMULATION_MINUTES = 20
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n"
 
@@ -47,7 +48,29 @@ def deck_text(corner, bench, params=None):
             lines[index] = f".param {match.group(1)}={params.pop(match.group(1))}"
     if params:
         raise MeasureError(f"bench {bench} has no parameter {', '.join(params)}")
-    return "\n".join([lines[0], f".include {corner.header}", f".include {corner.netlist}"] + lines[1:]) + "\n"
+    # A configuration that lists only the drawn core leaves the other leaf blocks to the deck. A missing
+    # netlist defines nothing here, and its own .include line then fails the run.
+    netlist = corner.netlist.read_text() if corner.netlist.is_file() else ""
+    defined = set(re.findall(r"^\.subckt\s+(\S+)", netlist, re.MULTILINE | re.IGNORECASE))
+    blocks = [f".include {path}" for path in leaf_blocks() if path.stem.lower() not in defined]
+    # The fixture's own defaults give way to a value that signoff passes (--at imix=1.6e-5), which
+    # must come after the fixture's .param, since ngspice keeps the last.
+    control = next((i for i, line in enumerate(lines) if line.lower().startswith((".control", ".end"))), len(lines))
+    overrides = [f".param {name}={os.environ[f'SIGNOFF_{name.upper()}']}" for name in FIXTURE_PARAMS
+                 if f"SIGNOFF_{name.upper()}" in os.environ]
+    return "\n".join([lines[0], f".include {corner.header}", f".include {corner.netlist}"] + blocks
+                     + lines[1:control] + overrides + lines[control:]) + "\n"
+
+
+def leaf_blocks():
+    """The ip/ blocks made of kit devices alone, with no subcircuit of our own inside."""
+    leaves = []
+    for path in sorted((ROOT / "ip").glob("*.sp")):
+        body = [line for line in path.read_text().splitlines()
+                if line.strip() and not line.lstrip().startswith(("*", ".subckt", ".ends"))]
+        if not any(token.startswith("bif_") for line in body for token in line.split()):
+            leaves.append(path)
+    return leaves
 
 
 def simulate(corner, name, text, outputs):
@@ -83,13 +106,19 @@ def report(name, value):
 
 
 # TRIM SEARCH
+def trim_sweeps(folder):
+    """|I output| against frequency for every code, from the trim deck's tables in folder."""
+    sweeps = {}
+    for code in CODES:
+        table = read_table(Path(folder) / f"trim_{code}.txt", ["frequency", "i_re", "i_im"])
+        sweeps[code] = (table["frequency"], np.abs(complex_column(table, "i_re", "i_im")))
+    return sweeps
+
+
 def trim(corner):
     """Pick the code whose peak lies nearest 2 MHz, from the deck's own 16-code sweep."""
     simulate(corner, "trim", deck_text(corner, "trim"), [f"trim_{code}.txt" for code in CODES])
-    sweeps = {}
-    for code in CODES:
-        table = read_table(corner.folder / f"trim_{code}.txt", ["frequency", "i_re", "i_im"])
-        sweeps[code] = (table["frequency"], np.abs(complex_column(table, "i_re", "i_im")))
+    sweeps = trim_sweeps(corner.folder)
     pick = pick_code(sweeps)
     if pick.at_end:
         print(f"note: trim code {pick.code} is the end of the trim range", flush=True)
@@ -113,13 +142,41 @@ def same_state(reference, table, column="i"):
 # AC
 def bench_ac(corner):
     code, reference = trim(corner)
-    simulate(corner, "ac", deck_text(corner, "ac", {"code": code}), ["ac_signal.txt", "ac_image.txt"])
+    measure_ac(corner, code, reference)
+
+
+def fixed_code(environ):
+    """The trim code that signoff passes as the parameter code (a corner's params or --at code=N)."""
+    text = environ.get("SIGNOFF_CODE")
+    if text is None:
+        raise MeasureError("SIGNOFF_CODE is unset, so the bench has no code")
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_CODE={text} is not a number")
+    if not value.is_integer() or int(value) not in CODES:
+        raise MeasureError(f"SIGNOFF_CODE={text} is not a trim code from 0 to 15")
+    return int(value)
+
+
+def bench_ac_code(corner):
+    """The ac bench at a fixed code, with no trim sweep."""
+    measure_ac(corner, fixed_code(os.environ))
+
+
+def measure_ac(corner, code, reference=None):
+    """Figures of the ac deck at one code. With a reference sweep from the trim run, the two must agree."""
+    log = simulate(corner, "ac", deck_text(corner, "ac", {"code": code}), ["ac_signal.txt", "ac_image.txt"])
+    operating = dict(re.findall(r"^(cm_offset_\w+|pin_v) = (\S+)$", log.read_text(), re.MULTILINE))
+    if len(operating) != 7:
+        raise MeasureError(f"ac: the deck printed {len(operating)} of the 7 operating-point figures")
     names = ["frequency", "i_re", "i_im", "q_re", "q_im"]
     signal = read_table(corner.folder / "ac_signal.txt", names)
     image = read_table(corner.folder / "ac_image.txt", names)
     if not np.array_equal(signal["frequency"], image["frequency"]):
         raise MeasureError("signal and image sweeps differ in frequency")
-    same_state(reference, signal)
+    if reference is not None:
+        same_state(reference, signal)
 
     freq = signal["frequency"]
     signal_i = complex_column(signal, "i_re", "i_im")
@@ -127,17 +184,20 @@ def bench_ac(corner):
     image_i = complex_column(image, "i_re", "i_im")
     image_q = complex_column(image, "q_re", "q_im")
     transimpedance = np.abs(signal_i) / 1e-6
-    f_peak, zt_peak = peak(freq, transimpedance)
-    low, high = band_edges(freq, transimpedance)
 
+    # Each figure is printed once found, so a run that stops still shows the ones before
     report("trim_code", code)
+    f_peak, zt_peak = peak(freq, transimpedance)
     report("fc_mhz", f_peak / 1e6)
     report("zt_peak_dbohm", zt_peak)
     report("irr_min_db", irr_min(freq, signal_i, image_i, signal_q, image_q))
     report("irr_2m_db", irr_at(freq, signal_i, image_i, signal_q, image_q))
     report("att_3m_db", att(freq, transimpedance))
+    low, high = band_edges(freq, transimpedance)
     report("peak_offset_khz", (f_peak - 0.5 * (low + high)) / 1e3)
     report("bandwidth_mhz", (high - low) / 1e6)
+    for name, value in operating.items():
+        report(name, float(value))
 
 
 def transimpedance_at(corner, code, frequencies):
@@ -165,7 +225,8 @@ def bench_im3(corner):
     drive = [0.1 / (0.5 * (a + b)) for a, b in zip(zt_i, zt_q)]
     for run in range(IM3_RUNS):
         simulate(corner, "im3", deck_text(corner, "im3", {"code": code, "tone1": f"{drive[0]:.6e}",
-                                                          "tone2": f"{drive[1]:.6e}"}), ["im3.txt"])
+                                                          "tone2": f"{drive[1]:.6e}"}),
+                 ["im3.txt", "im3_nodes.txt", "im3_margins.txt"])
         table = read_table(corner.folder / "im3.txt", ["time", "out_i", "out_q"])
         levels = [0.5 * (tone(table["time"], table["out_i"], f, cycles)[0] +
                          tone(table["time"], table["out_q"], f, cycles)[0])
@@ -181,6 +242,42 @@ def bench_im3(corner):
         report(f"tone_{name}_mv", level * 1e3)
     for number, current in enumerate(drive, start=1):
         report(f"drive{number}_ua", current * 1e6)
+    compression(corner)
+
+
+IM3_WINDOW_CYCLES = {1.85e6: 37, 1.95e6: 39, 2.05e6: 41, 2.15e6: 43, 0.1e6: 2, 4e6: 80}
+
+
+def compression(corner):
+    """Where the filter compresses: tones, IM3 and common-mode ripple of every node over the 20 us
+    window, and the least saturation margin of the sources fed by each node and of the loads on it."""
+    sides = [f"n{node}{channel}{side}" for node in (1, 2, 3) for channel in "iq" for side in "pn"]
+    nodes = read_table(corner.folder / "im3_nodes.txt", ["time"] + sides)
+    time = nodes["time"]
+    level = lambda values, f: tone(time, values, f, IM3_WINDOW_CYCLES[f])[0]
+    for node in (1, 2, 3):
+        tones_i, tones_q, products, ripple_slow, ripple_fast = [], [], [], [], []
+        for channel, tones in (("i", tones_i), ("q", tones_q)):
+            plus, minus = nodes[f"n{node}{channel}p"], nodes[f"n{node}{channel}n"]
+            difference, common = plus - minus, 0.5 * (plus + minus)
+            tones += [level(difference, f) for f in (1.95e6, 2.05e6)]
+            products.append(max(level(difference, f) for f in (1.85e6, 2.15e6)) / min(tones[-2:]))
+            ripple_slow.append(level(common, 0.1e6))
+            ripple_fast.append(level(common, 4e6))
+        report(f"n{node}_tone1_mv", 500 * (tones_i[0] + tones_q[0]))
+        report(f"n{node}_tone2_mv", 500 * (tones_i[1] + tones_q[1]))
+        report(f"n{node}_im3_dbc", 20 * np.log10(max(products)))
+        report(f"n{node}_cm_ripple_100k_mv", 1e3 * max(ripple_slow))
+        report(f"n{node}_cm_ripple_4m_mv", 1e3 * max(ripple_fast))
+        low = min(min(nodes[f"n{node}{c}{s}"][time >= time[-1] - 20e-6]) for c in "iq" for s in "pn")
+        high = max(max(nodes[f"n{node}{c}{s}"][time >= time[-1] - 20e-6]) for c in "iq" for s in "pn")
+        report(f"n{node}_lowest_v", low)
+        report(f"n{node}_highest_v", high)
+    groups = [f"margin_{kind}_n{node}" for node in (1, 2, 3) for kind in ("src", "load")]
+    margins = read_table(corner.folder / "im3_margins.txt", ["time"] + groups)
+    window = margins["time"] >= margins["time"][-1] - 20e-6
+    for group in groups:
+        report(f"{group.replace('margin_', 'least_margin_')}_mv", 1e3 * margins[group][window].min())
 
 
 # POWER-UP TRANSIENT
@@ -197,17 +294,23 @@ def bench_tran(corner):
 
 # NOISE
 def bench_noise(corner):
-    """Output noise over the transimpedance for the mixed-mode input current (i(iip) - i(iin))/2."""
+    """Output noise referred to one input pair, in mixed-mode current, with both pairs noisy."""
     code, _ = trim(corner)
-    simulate(corner, "noise", deck_text(corner, "noise", {"code": code}), ["noise_gain.txt", "noise_out.txt"])
-    gain = read_table(corner.folder / "noise_gain.txt", ["frequency", "i_re", "i_im"])
-    noise = read_table(corner.folder / "noise_out.txt", ["frequency", "onoise_spectrum"])
-    if not np.allclose(gain["frequency"], noise["frequency"]):
-        raise MeasureError("noise and gain sweeps differ in frequency")
-    zt = np.abs(complex_column(gain, "i_re", "i_im")) / 1e-6
-    density = float(np.interp(2e6, noise["frequency"], noise["onoise_spectrum"] / zt))
+    outputs = ["noise_gain_ii.txt", "noise_gain_qi.txt", "noise_out.txt"]
+    simulate(corner, "noise", deck_text(corner, "noise", {"code": code}), outputs)
+    own = read_table(corner.folder / outputs[0], ["frequency", "ii_re", "ii_im"])
+    other = read_table(corner.folder / outputs[1], ["frequency", "qi_re", "qi_im"])
+    noise = read_table(corner.folder / outputs[2], ["frequency", "onoise_spectrum"])
+    freq = own["frequency"]
+    for table in (other, noise):
+        if table["frequency"].shape != freq.shape or not np.allclose(table["frequency"], freq):
+            raise MeasureError("noise and gain sweeps differ in frequency")
+    z_own = complex_column(own, "ii_re", "ii_im") / 1e-6
+    z_other = complex_column(other, "qi_re", "qi_im") / 1e-6
     report("trim_code", code)
-    report("in_pa", density * 1e12)
+    report("in_pa", input_noise(freq, noise["onoise_spectrum"], z_own, z_other) * 1e12)
+    report("zt_ii_kohm", float(np.interp(2e6, freq, np.abs(z_own))) / 1e3)
+    report("zt_qi_kohm", float(np.interp(2e6, freq, np.abs(z_other))) / 1e3)
 
 
 # COMMON-MODE LOOPS
@@ -330,7 +433,7 @@ def bench_nodes(corner):
         report(f"gnode{name[0]}_over_g", admittance[index, index].real / g)
 
 
-BENCHES = {"gm": bench_gm, "nodes": bench_nodes, "ac": bench_ac, "im3": bench_im3, "tran": bench_tran, "noise": bench_noise, "cmfb": bench_cmfb}
+BENCHES = {"gm": bench_gm, "nodes": bench_nodes, "ac": bench_ac, "ac_code": bench_ac_code, "im3": bench_im3, "tran": bench_tran, "noise": bench_noise, "cmfb": bench_cmfb}
 
 
 def main(argv):

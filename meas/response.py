@@ -6,11 +6,16 @@ import numpy as np
 from meas import MeasureError
 
 PEAK_WINDOW_DB = 0.1
+PEAK_FLAT_DB = 0.001  # on a parabolic top, a tenth of the window's half-width from the vertex
 TRIM_CODES = range(16)
 
 
 class NoPeakError(MeasureError):
     """The maximum of a sweep lies on one of its ends."""
+
+
+class AmbiguousPeakError(MeasureError):
+    """Two separate maxima of a sweep lie within PEAK_FLAT_DB of each other."""
 
 
 class Pick(NamedTuple):
@@ -52,11 +57,28 @@ def _inside(freq, f, what):
 
 # PASSBAND
 
+def _vertex(freq, level, points):
+    """Vertex (frequency, dB) of a least-squares parabola through the given points, or None."""
+    # Centre and scale the abscissa so the fit stays well conditioned on a 5 kHz grid
+    middle = 0.5 * (freq[points[0]] + freq[points[-1]])
+    half = 0.5 * (freq[points[-1]] - freq[points[0]])
+    x = (freq[points] - middle) / half
+    a, b, c = np.polyfit(x, level[points], 2)
+    if not a < 0:
+        return None
+    vertex = -b / (2 * a)
+    if not -1 <= vertex <= 1:
+        return None
+    return float(middle + vertex * half), float(c - b * b / (4 * a))
+
+
 def peak(freq, mag):
-    """Centre frequency and peak gain (dB) of a bandpass sweep.
+    """Centre (peak-gain) frequency and peak gain (dB) of a bandpass sweep.
 
     The peak is the vertex of a least-squares parabola, in dB against
-    frequency, through every point within 0.1 dB of the maximum.
+    frequency, through every point within 0.1 dB of the maximum. Where that
+    vertex is not at the top (a flat, tilted or rippled top), the parabola is
+    fitted to the highest point and its two neighbours instead.
     """
     freq = _frequency(freq)
     level = _decibels(freq, mag)
@@ -69,21 +91,39 @@ def peak(freq, mag):
     if near.size < 3:
         raise MeasureError(f"only {near.size} points within {PEAK_WINDOW_DB} dB of the maximum, "
                            "so the sweep is too coarse for the fit")
-    if near[-1] - near[0] + 1 != near.size:
-        raise MeasureError(f"two separate maxima within {PEAK_WINDOW_DB} dB "
-                           f"({freq[near[0]]:g} to {freq[near[-1]]:g} Hz)")
 
-    # Centre and scale the abscissa so the fit stays well conditioned on a 5 kHz grid
-    middle = 0.5 * (freq[near[0]] + freq[near[-1]])
-    half = 0.5 * (freq[near[-1]] - freq[near[0]])
-    x = (freq[near] - middle) / half
-    a, b, c = np.polyfit(x, level[near], 2)
-    if not a < 0:
-        raise MeasureError("the fitted top is not concave")
-    vertex = -b / (2 * a)
-    if not -1 <= vertex <= 1:
-        raise MeasureError("the fitted peak lies outside the points it was fitted to")
-    return float(middle + vertex * half), float(c - b * b / (4 * a))
+    # SEPARATE MAXIMA
+    # A rippled top can hold two maxima within the window. The centre is the peak-gain frequency, so
+    # the fit keeps to the run of points around the highest one, and only a tie is refused.
+    highest = int(np.argmax(level))
+    first, last = highest, highest
+    while level[first - 1] >= top - PEAK_WINDOW_DB:
+        first -= 1
+    while level[last + 1] >= top - PEAK_WINDOW_DB:
+        last += 1
+    others = near[(near < first) | (near > last)]
+    if others.size and level[others].max() >= top - PEAK_FLAT_DB:
+        raise AmbiguousPeakError(f"two separate maxima within {PEAK_FLAT_DB} dB "
+                                 f"({freq[near[0]]:g} to {freq[near[-1]]:g} Hz)")
+    near = np.arange(first, last + 1)
+
+    # WHOLE WINDOW
+    # On a flat top the fitted vertex can sit tens of kHz from the highest point and still inside the
+    # window, so it is kept only where the response there is within PEAK_FLAT_DB of the maximum.
+    window = _vertex(freq, level, near)
+    if window is not None and np.interp(window[0], freq, level) >= top - PEAK_FLAT_DB:
+        return window
+
+    # HIGHEST POINT
+    # Equal highest points (a table written with few digits) are fitted together
+    first = int(np.argmax(level))
+    last = first
+    while level[last + 1] == top:
+        last += 1
+    local = _vertex(freq, level, np.arange(first - 1, last + 2))
+    if local is None:
+        raise MeasureError(f"no concave top at the highest point ({freq[first]:g} Hz)")
+    return local
 
 
 def band_edges(freq, mag, drop_db=3):
@@ -174,8 +214,8 @@ def irr_at(freq, signal_i, image_i, signal_q, image_q, f=2e6):
 def pick_code(sweeps, target=2e6):
     """Trim code whose peak lies nearest target, as Pick(code, f_peak, at_end).
 
-    A code whose sweep has its maximum on an end is no candidate. The lower
-    code wins a tie.
+    A code whose sweep has its maximum on an end, or two equal separate
+    maxima, is no candidate. The lower code wins a tie.
     """
     if not isinstance(sweeps, Mapping) or not sweeps:
         raise MeasureError("no trim sweeps given")
@@ -188,7 +228,7 @@ def pick_code(sweeps, target=2e6):
         freq, mag = sweeps[code]
         try:
             f_peak, _ = peak(freq, mag)
-        except NoPeakError:
+        except (NoPeakError, AmbiguousPeakError):
             continue
         if best is None or abs(f_peak - target) < abs(best.f_peak - target):
             best = Pick(int(code), f_peak, code in (TRIM_CODES[0], TRIM_CODES[-1]))
@@ -212,3 +252,21 @@ def worst(values, sense):
     if not np.all(np.isfinite(array)):
         raise MeasureError("values hold NaN or infinity")
     return float(array.min() if sense == "min" else array.max())
+
+
+# NOISE
+
+def input_noise(freq, onoise, z_own, z_other, f=2e6):
+    """Noise density at f referred to one input pair, with both pairs noisy and independent.
+
+    onoise is the output's noise density and z_own and z_other the complex
+    transimpedances to that output from its own pair and from the other pair,
+    which add in power.
+    """
+    freq = _frequency(freq)
+    _inside(freq, f, "frequency")
+    density = np.asarray(onoise, dtype=float)
+    if density.shape != freq.shape or not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise MeasureError("output noise must be finite, non-negative and one value per frequency")
+    gain = np.hypot(*(10 ** (_decibels(freq, z) / 20) for z in (z_own, z_other)))
+    return float(np.interp(f, freq, density / gain))

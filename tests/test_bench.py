@@ -4,7 +4,7 @@ from types import SimpleNamespace
 import pytest
 
 from meas import MeasureError
-from meas.bench import LOOPS, broken_top, deck_text
+from meas.bench import LOOPS, broken_top, deck_text, fixed_code
 
 
 def test_broken_top_cuts_every_loop_once():
@@ -38,3 +38,15 @@ def test_deck_text_refuses_an_unknown_parameter(tmp_path):
     corner = SimpleNamespace(header=tmp_path / "h", netlist=tmp_path / "n")
     with pytest.raises(MeasureError):
         deck_text(corner, "ac", {"codes": 3})
+
+
+@pytest.mark.parametrize("text, code", [("0", 0), ("7", 7), ("15", 15), ("12.0", 12)])
+def test_fixed_code_reads_the_parameter(text, code):
+    assert fixed_code({"SIGNOFF_CODE": text}) == code
+
+
+@pytest.mark.parametrize("environ", [{}, {"SIGNOFF_CODE": "16"}, {"SIGNOFF_CODE": "-1"}, {"SIGNOFF_CODE": "7.5"},
+                                     {"SIGNOFF_CODE": "seven"}, {"SIGNOFF_CODE": ""}, {"SIGNOFF_CODE": "nan"}])
+def test_fixed_code_refuses_a_missing_or_bad_code(environ):
+    with pytest.raises(MeasureError):
+        fixed_code(environ)

@@ -5,8 +5,8 @@ import pytest
 
 import make_cases
 from meas import MeasureError
-from meas.response import (NoPeakError, att, band_edges, gain_at, irr, irr_at, irr_min, peak, peak_offset,
-                           pick_code, worst)
+from meas.response import (NoPeakError, att, band_edges, gain_at, input_noise, irr, irr_at, irr_min, peak,
+                           peak_offset, pick_code, worst)
 from meas.table import complex_column, read_table
 
 # Closed form of the reference: Butterworth of cutoff g / (2 pi C1) shifted to 4 g / (2 pi C1)
@@ -215,6 +215,27 @@ def test_peak_needs_three_points(peaks):
         peak(peaks["frequency"], peaks["sharp"])
 
 
+@pytest.mark.parametrize("higher, expected", [(1.9e6, 1.9e6), (2.1e6, 2.1e6)])
+def test_peak_of_two_separate_maxima_is_the_higher(higher, expected):
+    freq = np.linspace(1.5e6, 2.5e6, 201)
+    level = np.maximum(-((freq - 1.9e6) / 50e3) ** 2, -((freq - 2.1e6) / 50e3) ** 2)
+    level = level + 0.05 * np.exp(-((freq - higher) / 60e3) ** 2)
+    f_peak, top = peak(freq, 10 ** (level / 20))
+    assert abs(f_peak - expected) < 2e3
+    assert abs(top - 0.05) < 0.01
+
+
+def test_pick_code_passes_over_a_code_with_tied_maxima():
+    freq = np.linspace(1.5e6, 2.5e6, 201)
+    tied = np.maximum(-((freq - 1.9e6) / 50e3) ** 2, -((freq - 2.1e6) / 50e3) ** 2)
+    single = -((freq - 1.96e6) / 100e3) ** 2
+    for order in ((3, 4), (4, 3)):
+        sweeps = {order[0]: (freq, 10 ** (tied / 20)), order[1]: (freq, 10 ** (single / 20))}
+        pick = pick_code(sweeps)
+        assert pick.code == order[1]
+        assert abs(pick.f_peak - 1.96e6) < 2e3
+
+
 def test_peak_refuses_two_separate_maxima():
     freq = np.linspace(1.5e6, 2.5e6, 201)
     level = np.maximum(-((freq - 1.9e6) / 50e3) ** 2, -((freq - 2.1e6) / 50e3) ** 2)
@@ -231,6 +252,75 @@ def test_peak_refuses_bad_input():
         peak(freq, magnitude[1:])
     with pytest.raises(MeasureError, match="increasing"):
         peak(freq[::-1], magnitude)
+
+
+# FLAT AND RIPPLED TOPS
+
+@pytest.fixture
+def flat_tops(cases):
+    return read_table(cases / "flat_tops.txt", ["frequency"] + list(make_cases.FLAT_TOPS))
+
+
+def highest(shape):
+    """Frequency and dB level of the true maximum of a flat-top case, from its closed form on a 1 Hz grid."""
+    fine = np.arange(1.5e6, 2.5e6 + 1, 1.0)
+    level = make_cases.flat_top_db(fine, **make_cases.FLAT_TOPS[shape])
+    return fine[np.argmax(level)], level.max()
+
+
+@pytest.mark.parametrize("shape, expected", [("dip_high_left", 1.756e6), ("dip_high_right", 2.074e6),
+                                             ("tilted", 2.097e6)])
+def test_peak_on_a_flat_top_is_the_highest_point(flat_tops, shape, expected):
+    f_true, top_true = highest(shape)
+    assert f_true == pytest.approx(expected, abs=1e3)
+    f_peak, gain = peak(flat_tops["frequency"], flat_tops[shape])
+    assert f_peak == pytest.approx(f_true, abs=500)
+    assert gain == pytest.approx(100 + top_true, abs=1e-3)
+
+
+def test_flat_top_cases_are_flat_and_rippled(flat_tops):
+    freq = flat_tops["frequency"]
+    middle = (freq >= 1.7e6) & (freq <= 2.1e6)
+    for shape in make_cases.FLAT_TOPS:
+        level = 20 * np.log10(flat_tops[shape])
+        assert np.ptp(level[middle]) < 0.04
+        assert np.interp(1.5e6, freq, level) - level.max() == pytest.approx(-1.5, abs=0.05)
+        assert np.interp(2.5e6, freq, level) - level.max() == pytest.approx(-4.9, abs=0.05)
+
+    # the lower of the two tops lies 3 to 10 mdB under the higher, with a 0.03 dB dip between them
+    for shape, lower_side in (("dip_high_left", freq > 1.9e6), ("dip_high_right", freq < 1.9e6)):
+        level = 20 * np.log10(flat_tops[shape])
+        assert 0.003 < level.max() - level[lower_side].max() < 0.01
+        assert level.max() - level[freq == 1.9e6][0] == pytest.approx(0.03, abs=0.005)
+
+
+@pytest.mark.parametrize("shape", list(make_cases.FLAT_TOPS))
+def test_whole_window_fit_misses_the_flat_tops(flat_tops, shape):
+    # The parabola through the whole 0.1 dB window lands over 100 kHz from the highest point here
+    freq = flat_tops["frequency"]
+    level = 20 * np.log10(flat_tops[shape])
+    window = np.flatnonzero(level >= level.max() - 0.1)
+    middle = 0.5 * (freq[window[0]] + freq[window[-1]])
+    half = 0.5 * (freq[window[-1]] - freq[window[0]])
+    a, b, _ = np.polyfit((freq[window] - middle) / half, level[window], 2)
+    assert abs(middle - b / (2 * a) * half - highest(shape)[0]) > 100e3
+
+
+@pytest.mark.parametrize("shape", list(make_cases.FLAT_TOPS))
+def test_peak_fits_equal_highest_points_together(shape):
+    # Six digits leave three or four equal points at the top
+    freq = make_cases.sweep()
+    magnitude = np.array([float(f"{value:.5e}") for value in
+                          1e5 * 10 ** (make_cases.flat_top_db(freq, **make_cases.FLAT_TOPS[shape]) / 20)])
+    assert np.sum(magnitude == magnitude.max()) >= 3
+    assert peak(freq, magnitude)[0] == pytest.approx(highest(shape)[0], abs=2.5e3)
+
+
+def test_flat_top_on_a_sweep_end_still_fails(flat_tops):
+    freq = flat_tops["frequency"]
+    part = freq <= 2.0e6
+    with pytest.raises(NoPeakError):
+        peak(freq[part], flat_tops["tilted"][part])
 
 
 def test_band_edge_outside_the_sweep_fails(reference):
@@ -328,3 +418,48 @@ def test_worst_of_one_value():
 def test_worst_refuses_bad_input(values, sense):
     with pytest.raises(MeasureError):
         worst(values, sense)
+
+
+# INPUT-REFERRED NOISE
+
+NOISE_FREQ = np.array([1.9e6, 2.0e6, 2.1e6])
+
+
+def noise_case(own_kohm, other_kohm, density_pa):
+    """Transimpedances 60 degrees apart, and the output noise that density_pa at each pair gives."""
+    z_own = own_kohm * 1e3 * np.exp(-0.3j) * np.array([1.02, 1.0, 0.97])
+    z_other = other_kohm * 1e3 * np.exp(-0.3j + 1j * np.pi / 3) * np.array([0.99, 1.0, 1.03])
+    onoise = density_pa * 1e-12 * np.hypot(np.abs(z_own), np.abs(z_other))
+    return z_own, z_other, onoise
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_input_noise_adds_the_pairs_in_power(swap):
+    z_own, z_other, _ = noise_case(30, 40, 0)
+    onoise = np.full(3, 250e-9)
+    pair = (z_other, z_own) if swap else (z_own, z_other)
+    # 250 nV over 50 kohm; the in-phase sum (60.8 kohm) or one pair alone (30 or 40 kohm) would miss
+    assert input_noise(NOISE_FREQ, onoise, *pair) * 1e12 == pytest.approx(5.0, abs=0.01)
+
+
+def test_input_noise_of_the_filter_at_tt():
+    z_own, z_other, onoise = noise_case(50.9, 50.9, 6.03)
+    assert np.hypot(50.9, 50.9) == pytest.approx(72.0, abs=0.05)
+    assert input_noise(NOISE_FREQ, onoise, z_own, z_other) * 1e12 == pytest.approx(6.03, abs=0.005)
+    assert input_noise(NOISE_FREQ, onoise, z_own, z_other, f=1.95e6) * 1e12 == pytest.approx(6.03, abs=0.005)
+
+
+def test_input_noise_refuses_bad_input():
+    z_own, z_other, onoise = noise_case(50.9, 50.9, 6.03)
+    with pytest.raises(MeasureError, match="outside"):
+        input_noise(NOISE_FREQ, onoise, z_own, z_other, f=2.5e6)
+    with pytest.raises(MeasureError, match="output noise"):
+        input_noise(NOISE_FREQ, np.array([onoise[0], np.nan, onoise[2]]), z_own, z_other)
+    with pytest.raises(MeasureError, match="output noise"):
+        input_noise(NOISE_FREQ, -onoise, z_own, z_other)
+    with pytest.raises(MeasureError, match="output noise"):
+        input_noise(NOISE_FREQ, onoise[:2], z_own, z_other)
+    with pytest.raises(MeasureError, match="zero"):
+        input_noise(NOISE_FREQ, onoise, z_own, np.zeros(3))
+    with pytest.raises(MeasureError, match="against"):
+        input_noise(NOISE_FREQ, onoise, z_own[:2], z_other)

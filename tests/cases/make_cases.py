@@ -52,6 +52,21 @@ def butterworth_db(freq, centre, cutoff=0.5e6):
     return -10 * np.log10(1 + ((freq - centre) / cutoff) ** 6)
 
 
+def flat_top_db(freq, tilt=0.0, dip=0.0):
+    """A top flat within 0.04 dB from 1.7 to 2.1 MHz, 1.5 dB down at 1.5 MHz and 4.9 dB down at 2.5 MHz.
+
+    tilt (dB per 200 kHz) raises the high side, and dip (dB) is a 60 kHz dip at 1.9 MHz.
+    """
+    x = (freq - 1.9e6) / 200e3
+    corner = np.where(x < 0, 2.234, 2.736)
+    return -10 * np.log10(1 + (x / corner) ** 8) + tilt * x - dip * np.exp(-(x / 0.3) ** 2)
+
+
+FLAT_TOPS = {"dip_high_left": {"tilt": -0.004, "dip": 0.03},
+             "dip_high_right": {"tilt": 0.004, "dip": 0.03},
+             "tilted": {"tilt": 0.01}}
+
+
 def nonuniform_time(stop, seed):
     generator = np.random.default_rng(seed)
     steps = generator.uniform(*STEP_RANGE, size=int(2 * stop / STEP_RANGE[0]))
@@ -161,6 +176,11 @@ def write_all(folder=HERE):
     }
     write_table(folder / "peaks.txt", ["frequency"] + list(shapes),
                 [freq] + [1e5 * 10 ** (level / 20) for level in shapes.values()], digits=5)
+
+    # Flat, tilted and rippled tops on the trim sweep's grid
+    freq = sweep()
+    write_table(folder / "flat_tops.txt", ["frequency"] + list(FLAT_TOPS),
+                [freq] + [1e5 * 10 ** (flat_top_db(freq, **shape) / 20) for shape in FLAT_TOPS.values()], digits=9)
 
     # Two-tone records
     for name, level in (("im3_100mv", 0.100), ("im3_90mv", 0.090)):
