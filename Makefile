@@ -3,6 +3,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac im3 idd tran noise cmfb startup gm dac nodes powerup
 ROW_BENCHES := ac im3 idd tran noise cmfb startup
 RUN_JOBS ?= 7
+# The machine's own Python with the klayout module where it has one, else the klayout of requirements.txt
+LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
 .PHONY: deps run test unit signoff layout layout-png plots crossings im3-mismatch mixer-current mismatch-doc $(BENCHES)
 
@@ -26,7 +28,7 @@ signoff: layout
 	@cat signoff/pending
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-$(BENCHES):
+$(BENCHES): layout
 	signoff sim $(CONFIG) $@ --corner tt --samples 0
 
 # Crossings of the specification's ranges, outside CI, at most 3 ngspice runs at once. Every run is
@@ -47,24 +49,23 @@ mixer-current: deps layout
 	signoff sim $(CONFIG) ac --corner tt --at imix=1.6e-5,2.4e-5 --samples 0 -j 2 --out build/mixer_current
 
 # The mismatch statistics of the last sign-off run (build/signoff/bitimage_filter), into doc/mismatch.md.
-mismatch-doc:
-	python3 doc/mismatch.py build/signoff/bitimage_filter doc/mismatch.md
+mismatch-doc: deps
+	python3 doc/records.py mismatch build/signoff/bitimage_filter doc/mismatch.md
 
 # IM3 at slow with 10 fixed-seed mismatch samples, outside CI. Every sample is recorded in doc/im3_mismatch.md.
 im3-mismatch: deps layout
 	-signoff sim $(CONFIG) im3 --corner slow --samples 10 -j 4 --out build/im3_mismatch > build/im3_mismatch.log 2>&1
-	python3 doc/im3_mismatch.py build/im3_mismatch doc/im3_mismatch.md
+	python3 doc/records.py im3-mismatch build/im3_mismatch doc/im3_mismatch.md
 
 # The drawn pole 1 core and its schematic for LVS, joined from ip/ without the estimated wire loads.
-layout:
-	@test -n "$(PYTHON_EXE)" || { echo "error: PYTHON_EXE (a Python with the klayout module) is not set" >&2; exit 1; }
-	$(PYTHON_EXE) layout/bif_pole1.py
+layout: deps
+	$(LAYOUT_PYTHON) layout/bif_pole1.py
 	python3 layout/join_schematic.py
 
 layout-png: layout
 	klayout -zz -r layout/render_png.py -rd gds=build/gds/bif_pole1.gds -rd png=doc/layout_pole1.png
 
 # Datasheet curves, from the ac bench at tt.
-plots: deps
+plots: deps layout
 	signoff sim $(CONFIG) ac --corner tt --samples 0
 	python3 doc/plots.py build/signoff/bitimage_filter.sim.ac/spec/ac/tt doc

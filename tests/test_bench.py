@@ -50,3 +50,32 @@ def test_fixed_code_reads_the_parameter(text, code):
 def test_fixed_code_refuses_a_missing_or_bad_code(environ):
     with pytest.raises(MeasureError):
         fixed_code(environ)
+
+
+def included_blocks(text):
+    """The ip/ blocks that deck_text adds, less those that the ac deck includes itself."""
+    own = {"bif_pole2", "bif_pole3", "bitimage_filter"}
+    return sorted(set(re.findall(r"^\.include \S+/ip/(\w+)\.sp$", text, re.MULTILINE)) - own)
+
+
+def test_deck_text_includes_the_blocks_the_netlist_lacks(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt bif_pole1 a b\n.ends bif_pole1\n")
+    corner = SimpleNamespace(header=tmp_path / "header.spice", netlist=netlist)
+    blocks = included_blocks(deck_text(corner, "ac", {"code": 7}))
+    assert blocks == ["bif_bias", "bif_cmfb", "bif_damp", "bif_gm", "bif_receiver"]
+
+    netlist.write_text("".join(f".SUBCKT {name} a b\n.ends\n" for name in blocks + ["bif_pole1"]))
+    assert included_blocks(deck_text(corner, "ac", {"code": 7})) == []
+
+
+def test_deck_text_lets_signoff_set_the_mixer_current(tmp_path, monkeypatch):
+    corner = SimpleNamespace(header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice")
+    monkeypatch.setenv("SIGNOFF_IMIX", "1.6e-05")
+    lines = deck_text(corner, "ac", {"code": 7}).splitlines()
+    fixture = next(i for i, line in enumerate(lines) if line.endswith("benches/fixture.sp"))
+    override = lines.index(".param imix=1.6e-05")
+    assert fixture < override < lines.index(".control")
+
+    monkeypatch.delenv("SIGNOFF_IMIX")
+    assert not any(line.startswith(".param imix") for line in deck_text(corner, "ac", {"code": 7}).splitlines())

@@ -14,54 +14,63 @@ Each path is a leapfrog third-order Butterworth lowpass (0.5 MHz cutoff), shifte
 
 ## Results
 
-Schematic after trim, from `signoff run signoff/bitimage_filter.toml` on this revision (the run that CI repeats). Each bench whose figure depends on the trim code first sweeps the 16 codes and takes the one whose peak lies nearest 2 MHz.
+From `signoff run signoff/bitimage_filter.toml` on this revision (the run that CI repeats), after trim. Each bench whose figure depends on the trim code first sweeps the 16 codes and takes the one whose peak lies nearest 2 MHz. Pole 1 is drawn, and every figure of this table comes from the whole filter with the extracted pole 1 core (Magic, capacitance only) and the other blocks as schematics with junction areas and estimated wire loads. signoff's status lines say "on the schematic" for this configuration of kind models, but its netlist folder holds the extracted bif_pole1.
 
 | Row | Limit | tt | slow | fast |
 | --- | --- | --- | --- | --- |
-| Centre frequency (fc) | 1.9 to 2.1 MHz | 1.966 | 1.992 | 1.990 |
-| Image rejection, 1.5 to 2.5 MHz (irr_band) | at least 40 dB | 47.7 | 44.0 | 48.0 |
-| Image rejection at 2 MHz, worst of 30 samples (irr_mismatch) | at least 30 dB | 43.8 | | |
-| Gain at 2 MHz less gain at 3 MHz (att_3m) | at least 12 dB | 17.7 | 15.2 | 17.6 |
-| Peak transimpedance (main_gain) | 94 to 106 dBohm | 100.2 | 95.4 | 101.7 |
-| IM3, two 100 mV tones at 1.95 and 2.05 MHz (im3) | at most -35 dBc | -37.8 | -17.2 (open) | |
-| Supply current, 1.8 V, 27 C, code 7 (idd) | at most 450 uA | 345 | | |
-| Image rejection from a power-up transient (main_tt) | at least 30 dB | 53.9 | | |
-| Worst CMFB phase margin of six loops (cmfb_pm) | at least 45 deg | 64.5 | 84.2 | 51.3 |
+| Centre frequency (fc) | 1.9 to 2.1 MHz | 2.012 | 1.978 | 1.974 |
+| Image rejection, 1.5 to 2.5 MHz (irr_band) | at least 40 dB | 45.8 | 44.4 | 47.8 |
+| Image rejection at 2 MHz, worst of 30 samples (irr_mismatch) | at least 30 dB | IRR_MISMATCH | | |
+| Gain at 2 MHz less gain at 3 MHz (att_3m) | at least 12 dB | 15.5 | 15.6 | 18.4 |
+| Peak transimpedance (main_gain) | 94 to 106 dBohm | 99.6 | 96.4 | 101.5 |
+| IM3, two 100 mV tones at 1.95 and 2.05 MHz (im3) | at most -35 dBc | IM3_TT | IM3_SLOW (open) | |
+| Supply current, 1.8 V, 27 C, code 7 (idd) | at most 450 uA | 349 | | |
+| Image rejection from a power-up transient (main_tt) | at least 30 dB | 53.2 | | |
+| Worst CMFB phase margin of six loops (cmfb_pm) | at least 45 deg | CMFB_TT | CMFB_SLOW | CMFB_FAST |
 | Bias current after a fast and a slow ramp (startup) | at least 1 uA | 4.51 | 3.10 | 6.44 |
-| Input-referred noise at 2 MHz (noise_stretch, stretch) | at most 5 pA/rtHz | 4.26 | 5.03 | 4.27 |
-| Trim code picked | | 7 | 14 | 2 |
-| Peak less the middle of the -3 dB band | | -34 kHz | -33 kHz | -23 kHz |
+| Input-referred noise at 2 MHz, one input pair (noise_stretch, stretch) | at most 5 pA/rtHz | 6.48 | 6.98 | 6.27 |
+| Trim code picked | | 8 | 14 | 2 |
+| Peak less the middle of the -3 dB band | | -38 kHz | -42 kHz | -17 kHz |
 
-Every figure is from the schematic, with junction areas and estimated wire loads, since no block is drawn yet. IM3 at slow and the rows on the Verilog-A model and the trim register are open and listed in signoff/pending. Only a final line of SIGNOFF PASS is signed off. While signoff/pending holds rows, the run ends in SIGNOFF OPEN.
+`signoff run signoff/bif_pole1.toml` judges the drawn core alone: zero DRC errors in KLayout's kit deck and in Magic's full rules, an LVS match (176 devices, 17 ports), and irr_band on the extracted core in the full circuit at tt, slow and fast (doc/layout_pole1.md). It ends in SIGNOFF PASS.
 
-The datasheet curves (from the ac bench at tt) are doc/response.png and doc/trim.png.
+IM3 at slow misses its row after three recorded attempts (doc/headroom.md), and the rows on the Verilog-A model and the trim register are not built yet. They are listed in signoff/pending, so the run of signoff/bitimage_filter.toml ends in SIGNOFF OPEN. Only a final line of SIGNOFF PASS is signed off.
+
+The crossings of the specification's ranges are recorded in doc/crossings.md (`make crossings`, outside CI). Every row that those runs measure is met at all six crossings but one: at ff, 1.62 V, 105 C with R and C high the trim reaches its last code and the peak transimpedance is 92.3 dBohm against 94 dBohm. That case is listed in signoff/pending.
+
+The datasheet is doc/datasheet.md, with its curves doc/response.png and doc/trim.png and the layout doc/layout_pole1.png.
 
 ## Use
 
 Two commands on a machine with the tools below:
 
-    make run      # the filter at typical: every bench once at tt, printing its figures
-    make test     # the measurement code's tests, then the whole sign-off (what CI runs)
+    make run      # the filter at typical: the benches that have rows, side by side at tt, then a table
+    make test     # the measurement code's tests, then the whole sign-off of every configuration (what CI runs)
 
-`make run` and `make test` install the Python packages of requirements.txt first. `make plots` redraws the datasheet curves. Single benches run as `make ac`, `make gm` and so on.
+Both install the Python packages of requirements.txt first and draw pole 1 (`make layout`). `make run` takes about 6 minutes on 8 cores. `.ci/run` calls `make test`, which took CI_TIME on 8 cores from a clean clone with an empty HOME; on a machine of 2 cores it needs about CI_TWO_CORES, within CI's 120 minutes.
+
+Other targets, outside CI: `make crossings` (doc/crossings.md), `make im3-mismatch` (IM3 at slow with 10 mismatch samples, doc/im3_mismatch.md), `make mixer-current` (the ac bench at tt with the mixer current 20% low and high), `make mismatch-doc` (doc/mismatch.md from the last sign-off run), `make plots`, `make layout-png`, and single benches as `make ac`, `make gm` and so on.
 
 ## Tools
 
 | Tool | Use |
 | --- | --- |
 | ngspice 45 | every simulation |
-| signoff | the project's sign-off command (`signoff help`), installed on the machine image. It runs the benches at tt, slow and fast, the 30-sample mismatch run, and holds each figure to the specification |
+| signoff | the project's sign-off command (`signoff help`), installed on the machine image. It runs the benches at tt, slow and fast, the 30-sample mismatch run, DRC, LVS and extraction of the drawn core, and holds each figure to the specification |
+| KLayout (the klayout Python module), Magic, netgen | drawing pole 1 (layout/bif_pole1.py) and, through signoff, its DRC, LVS and extraction |
 | Python 3 with numpy, pytest, matplotlib | the measurement code in meas/, its tests, the plots |
 
-sky130A is expected under $PDK_ROOT.
+sky130A is expected under $PDK_ROOT. The layout script runs on $PYTHON_EXE where it is set, and on python3 with the klayout module of requirements.txt otherwise.
 
 ## Files
 
 | Folder | Contents |
 | --- | --- |
 | ip/ | The circuit, one block a file: bif_gm, bif_damp (tenth-scale cell), bif_cmfb, bif_receiver, bif_bias, bif_pole1..3 and the top bitimage_filter |
+| layout/ | The klayout.db script that draws pole 1, the join of its schematic for LVS, and the PNG render |
 | benches/ | Plain ngspice decks, with the shared mixer and load fixture |
 | meas/ | The drivers that run the decks (bench.py) and the code that turns their tables into figures |
 | tests/ | pytest tests of meas/, with their own inputs in tests/cases/ |
-| signoff/ | The configuration, the locked limits and the pending list |
-| doc/ | Design notes, the design review, the headroom budget and one note for each design failure |
+| signoff/ | The configurations of the filter and of the drawn core, the locked limits and the pending list |
+| crossings/ | The configuration of the crossing runs and the script that records them |
+| doc/ | The datasheet, design notes, the design review, the headroom budget, the records of the runs outside CI and one note for each design failure |

@@ -7,7 +7,7 @@ bif_bias sets the current of every unit cell and the three bias voltages the cel
 | trim3 .. trim0 | Trim code, digital levels (0 or vdd), typical code 7 |
 | vbp | Gate of a diode-connected copy of the cell's current source (12/2) carrying IB, referred to vdd |
 | vbn | Gate of a diode-connected copy of the cell's load (32/8) carrying I0, which does not follow the code |
-| vnw | n-well of the cells' input and triode devices, about a third of the input VSG below the source node |
+| vnw | n-well of the cells' input and triode devices, half the input VSG below the source node |
 | vcm | Common-mode reference of the CMFB amplifiers, midway in the cell's headroom window |
 | vgc | Gate of the receivers' common-gate devices, a buffered copy of vcm |
 | vdd, vss | Supply |
@@ -41,7 +41,7 @@ vbn is a separate diode-connected copy of the load fed by a copy of the core dio
 
 A copy of the current source (on vbp), a copy of the input device wired as a diode, and a copy of the load (on the IB diode) are stacked. The input's gate and drain are both at vcm, as in a cell at rest. A res_high_po of 161 um across the current source and one of 146 um across the load split what is left of the supply, so the source's VSD - VDSAT and the load's VDS - VDSAT come out nearly equal. The bottom resistor is 10% shorter because the source's VDSAT is larger than the load's. This puts vcm in the middle of the window from VDSAT,n + 0.10 V to vdd - VDSAT,p - VSG - 0.10 V, and it follows the trim code because the stack carries IB.
 
-A divider of 182.5 and 355 um across the input diode gives vnw, a third of the input's VSG below the source node. The forward bias is therefore largest when cold, where the headroom is needed, and smaller when hot, where the junctions leak. The forward current of the cells' wells flows back through the lower resistor, which lowers the forward bias further at fast and raises vcm by about 10 mV there. A 1 pF MIM capacitor holds vcm.
+A second copy of the same stack gives vnw. A divider of two 268.75 um resistors across its input diode puts vnw half of the input's VSG below the source node, 0.58 V of forward bias at slow, where the headroom is needed. Hot, the junctions of the cells' wells leak, and their current flows back through the lower resistor, which holds the forward bias near 0.38 V at fast. That current lands on the second copy's drain node, so it does not move vcm. When the divider hung on the first copy, it lifted vcm by 90 mV at fast and cut node 3's common-mode margin to 45 degrees. The first copy carries a 537.5 um resistor from its source node to vcm, so that both stacks carry the same current. The wells draw 0.02 uA in all at slow, 0.32 uA at tt, 0.98 uA at fast and 1.28 uA at ff, 1.62 V, 105 C with R and C high (operating points of the filter at the trimmed code). A 1 pF MIM capacitor holds vcm.
 
 vgc is a five-transistor follower of vcm (PMOS pair 2/1, tail 2/4 on vbp, NMOS mirror 1/8) with a 1 pF MIM capacitor at its output. It draws about 0.3 uA.
 
@@ -69,6 +69,6 @@ With the start-up kick device's gate tied to vss, the first cut's start-up bench
 
 ## Open points
 
-- The forward current of the wells at fast (0.30 uA for 46 cells) and the supply current of the bias alone were measured on the first cut, before the cells were doubled, and have not been measured again.
-- The crossings of the supply and temperature ranges, supply rejection and the vgc follower's loop gain have not been run.
-- vgc follows vcm, so the receiver pins sit at vgc plus the common-gate device's VSG, 1.33 V at tt and 1.34 V at slow in the ac bench's operating point, below the mixer's 1.42 V. The crossings have not been checked.
+- The supply current of the bias alone was measured on the first cut, before the cells were doubled, and has not been measured again.
+- The startup and dac benches have been run at the crossings of the supply and temperature ranges (doc/crossings.md). Supply rejection and the vgc follower's loop gain have not been run.
+- vgc follows vcm, so the receiver pins sit at vgc plus the common-gate device's VSG, 1.37 V at tt in the ac bench's operating point (pin_v) and 1.13 to 1.39 V over the corners and crossings, below the mixer's 1.42 V.

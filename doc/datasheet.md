@@ -27,6 +27,16 @@ A complex Gm-C bandpass filter for the 2 MHz low-IF Bluetooth channel, fed by th
 | Signal for 100 mV differential peak at the output | 1.06 uA mixed-mode at tt (im3 bench) |
 | Supply current | 349 uA at 1.8 V, 27 C (idd bench, code 7) |
 
+The mixer's DC current may move by 20% either way with little effect (`make mixer-current`, the ac bench at tt):
+
+| Mixer current into each pin | 16 uA | 20 uA | 24 uA |
+| --- | --- | --- | --- |
+| Trim code | 8 | 8 | 8 |
+| Centre frequency | 2.017 MHz | 2.012 MHz | 2.009 MHz |
+| Peak transimpedance | 99.68 dBohm | 99.65 dBohm | 99.54 dBohm |
+| Image rejection, 1.5 to 2.5 MHz | 46.0 dB | 45.8 dB | 45.8 dB |
+| Node 1 common-mode offset from vcm | -1.34 mV | -0.92 mV | -0.91 mV |
+
 The cells' input and triode devices sit in an n-well on vnw, forward biased by about half their VSG: 0.58 V at slow, 0.52 V at tt and 0.38 V at fast (gm bench, well_forward_v). The junctions then draw 0.02 uA in all at slow, 0.32 uA at tt, 0.98 uA at fast and 1.28 uA at ff, 1.62 V, 105 C with R and C high (operating points of the whole filter with the trimmed codes 14, 8, 2 and 13, schematic pole 1). This current comes from the cells' own sources, about 1% of IB at the hot crossing.
 
 ## Noise

@@ -26,23 +26,24 @@ The tenth-scale cell bif_damp has every W/L a tenth of this one at the same bias
 
 ## Results
 
-Bench gm, schematic, with the real bif_bias at the code that each corner's trim of the whole filter picks, and a second cell wired with its outputs on its load gates to set vcmfb as the CMFB loop does at rest. Run by `signoff sim signoff/bitimage_filter.toml gm --corner CORNER --samples 0` on this revision. The bench has no row, so `signoff run` does not run it.
+Bench gm, schematic, with the real bif_bias at the code that each corner's trim of the whole filter picks, and a second cell held at vcm by its own bif_cmfb to set vcmfb as the CMFB loop of a node does at rest. Run by `signoff sim signoff/bitimage_filter.toml gm --corner CORNER --samples 0` on this revision. The bench has no row, so `signoff run` does not run it.
 
-| Figure | tt (code 7) | slow (code 14) | fast (code 2) | Budget |
+| Figure | tt (code 8) | slow (code 14) | fast (code 2) | Budget |
 | --- | --- | --- | --- | --- |
-| IB per side (ib_ua) | 3.36 uA | 4.10 uA | 3.18 uA | about 3.5 uA |
-| g (g_us) | 4.71 uS | 5.97 uS | 4.18 uS | 5 uS at tt |
-| IB/g (ib_over_g_v) | 0.71 V | 0.69 V | 0.76 V | about 0.7 V |
-| g flatness over plus and minus 0.2 V (g_flat_pct) | 1.6 % | 1.1 % | 1.9 % | 1 % (not met) |
-| Peak output current at 0.3 V (ipeak_ua) | 1.43 uA | 1.80 uA | 1.27 uA | at least 1 uA |
-| Two-tone IM3, 2 x 100 mV (im3_dbc) | -58.2 dBc | -62.6 dBc | -56.2 dBc | at most -55 dBc |
-| Phase of g at 1.5 / 2 / 2.5 MHz | 0.07 / 0.09 / 0.11 deg | 0.16 / 0.21 / 0.27 deg | 0.03 / 0.04 / 0.06 deg | 0.2 deg at 2 MHz |
-| Differential output conductance (gout_ns) | 113 nS | 232 nS | 83 nS | |
-| Least VDS - VDSAT, sources / loads | 156 / 151 mV | 9 / 36 mV | 307 / 250 mV | positive |
-| Least triode overdrive | 241 mV | 248 mV | 242 mV | positive |
-| vcm from the bias | 0.337 V | 0.218 V | 0.458 V | middle of the window |
+| IB per side (ib_ua) | 3.68 uA | 4.13 uA | 3.18 uA | about 3.5 uA |
+| g (g_us) | 4.86 uS | 5.69 uS | 4.29 uS | 5 uS at tt |
+| IB/g (ib_over_g_v) | 0.76 V | 0.73 V | 0.74 V | about 0.7 V |
+| g flatness over plus and minus 0.2 V (g_flat_pct) | 1.4 % | 1.1 % | 1.2 % | 1 % (not met) |
+| Peak output current at 0.3 V (ipeak_ua) | 1.47 uA | 1.71 uA | 1.29 uA | at least 1 uA |
+| Two-tone IM3, 2 x 100 mV (im3_dbc) | -59.6 dBc | -74.2 dBc | -63.5 dBc | at most -55 dBc |
+| Phase of g at 1.5 / 2 / 2.5 MHz | 0.08 / 0.11 / 0.14 deg | 0.14 / 0.18 / 0.23 deg | 0.00 / 0.00 / 0.00 deg | 0.2 deg at 2 MHz |
+| Differential output conductance (gout_ns) | 121 nS | 234 nS | 83 nS | |
+| Least VDS - VDSAT, sources / loads | 185 / 152 mV | 56 / 46 mV | 332 / 250 mV | positive |
+| Least triode overdrive | 253 mV | 254 mV | 237 mV | positive |
+| Well forward bias (well_forward_v) | 0.52 V | 0.58 V | 0.38 V | |
+| vcm from the bias | 0.344 V | 0.221 V | 0.457 V | middle of the window |
 
-A positive phase is a lead. The margins are the least over the four cases of inputs and outputs at vcm plus or minus 0.10 V, with the well where the bias holds it, and the run log lists every device in every case. The phase at slow is just over the 0.2 degree budget. The flatness misses its 1% budget at every corner, though the IM3 budget, which is what the flatness stands for, is met.
+A positive phase is a lead. The margins are the least over the four cases of inputs and outputs at vcm plus or minus 0.10 V, with the well where the bias holds it, and the run log lists every device in every case. The flatness misses its 1% budget at every corner, though the IM3 budget, which is what the flatness stands for, is met. The current sources and loads carry nf=2, as they are drawn in pole 1.
 
 The first sizing at half these widths held a 10-sample mismatch run at tt to a g sigma of 1.2%. Doubling every width at the same length and current density does not raise that figure. The mismatch of the whole filter is covered by the ac bench's 30 samples.
 

@@ -10,8 +10,8 @@ Figures from the gm bench, whose reference cell now sits at vcm under its own CM
 | --- | --- | --- | --- | --- |
 | Well forward bias on the input and triode devices | 0.35 V | 0.58 V | 0.52 V | 0.38 V |
 | vcm from the bias replica | middle of 0.18 to 0.27 V | 0.221 V | 0.344 V | 0.457 V |
-| Least VSD - VDSAT of the sources, nodes at vcm + 0.10 V | | 56 mV | 176 mV | 288 mV |
-| Least VDS - VDSAT of the loads, nodes at vcm - 0.10 V | | 46 mV | 157 mV | 282 mV |
+| Least VSD - VDSAT of the sources, nodes at vcm + 0.10 V | | 56 mV | 185 mV | 332 mV |
+| Least VDS - VDSAT of the loads, nodes at vcm - 0.10 V | | 46 mV | 152 mV | 250 mV |
 | Phase of g at 2 MHz | 0.2 deg | 0.18 deg | 0.11 deg | 0.00 deg |
 
 The plan assumed an overdrive of 0.13 V for the input pair. The cell needs IB/g of about 0.7 V for its IM3 budget, and with alpha = 3.3 that is U = 0.21 V, which costs 80 mV of the window. The deeper well bias of this revision (half of the input's VSG, from a second copy of the replica stack) wins back about 50 mV at slow. Hot, the junctions' own current through the divider holds the forward bias near 0.35 V, and it lands on the copy's drain node, so vcm stays where the first replica puts it. With the bias from the first replica alone, that current lifted vcm by 90 mV at fast and cut the margin of node 3's common-mode loop to 45 degrees.

@@ -72,28 +72,28 @@ From `signoff run signoff/bif_pole1.toml -j 2` (which runs KLayout's kit deck wi
 | DRC, KLayout sky130A_mr.drc | 0 errors |
 | DRC, Magic drc(full) | 0 errors |
 | LVS, netgen | 176 devices and 17 ports match |
-| Extraction | capacitance only, 4010 fF of wiring |
+| Extraction | capacitance only, 4219 fF of wiring |
 | Verdict | SIGNOFF PASS |
-| Run time | 2 min 53 s, 4 min 30 s of CPU (`-j 2`) |
+| Run time | 2 min 23 s, 3 min 33 s of CPU (`-j 2`) |
 
 Image rejection over 1.5 to 2.5 MHz (irr_band, at least 40 dB), extracted core in the full circuit, after trim:
 
 | Corner | tt | slow | fast |
 | --- | --- | --- | --- |
-| irr_band | 45.8 dB | 44.4 dB | 47.9 dB |
+| irr_band | 45.9 dB | 44.4 dB | 47.9 dB |
 | Trim code | 8 | 14 | 2 |
-| Centre frequency | 2.012 MHz | 1.978 MHz | 1.974 MHz |
-| Peak transimpedance | 99.6 dBohm | 96.4 dBohm | 101.5 dBohm |
-| Gain at 2 MHz less gain at 3 MHz | 15.5 dB | 15.6 dB | 18.4 dB |
+| Centre frequency | 2.013 MHz | 1.975 MHz | 1.976 MHz |
+| Peak transimpedance | 99.6 dBohm | 96.3 dBohm | 101.5 dBohm |
+| Gain at 2 MHz less gain at 3 MHz | 15.6 dB | 15.7 dB | 18.6 dB |
 
-For comparison, the schematic with estimated wire loads gave 47.7, 44.0 and 48.0 dB in the last recorded sign-off run, before the fixture, receiver and C1 changes of this revision. The C1 halves of this run are 10.09 um square.
+For comparison, the schematic with estimated wire loads gave 47.7, 44.0 and 48.0 dB in the last recorded sign-off run, before the fixture, receiver, C1 and degeneration changes of this revision. The C1 halves of this run are 10.09 um square and the amplifier's degeneration devices 20 um long.
 
 Wiring capacitance of the extracted core (sum of every wiring capacitor on the net, from the netlist of the run above):
 
 | Net | n1ip | n1in | n1qp | n1qn | n2ip | n2qp | vctl_i | vctl_q | cmfb_i | s1, s2 of a unit cell |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| Wiring (fF) | 217 | 229 | 220 | 227 | 30 | 29 | 246 | 273 | 17 | 5 |
+| Wiring (fF) | 221 | 233 | 224 | 232 | 30 | 29 | 246 | 273 | 19 | 5 |
 
-Of the 217 fF on n1ip, 51 fF is to n1in and 101 fF to vss. Node 1 carries about ten times the 20 fF per node that the schematic once estimated, because its lines reach 16 columns in two rows and both amplifiers. The nodes bench, which now simulates the extracted core, is where C1 takes this into account.
+Of the 221 fF on n1ip, 52 fF is to n1in and 102 fF to vss. Node 1 carries about ten times the 20 fF per node that the schematic once estimated, because its lines reach 16 columns in two rows and both amplifiers. The nodes bench, which now simulates the extracted core, is where C1 takes this into account.
 
 The image doc/layout_pole1.png is drawn from the built GDS by layout/render_png.py (`make layout-png`).
