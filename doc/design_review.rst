@@ -37,7 +37,7 @@ run named in the README (after trim, with pole 1 extracted).
      - fatal
      - IB of 3.4 uA per side, cell budget of -55 dBc with two 100 mV tones.
      - gm bench im3_dbc at every corner (met at tt and slow). im3 bench at tt and slow: met at tt
-       (-38.8 dBc), missed at slow (-22.2 dBc), listed in signoff/pending.
+       (-37.9 dBc), missed at slow (-25.1 dBc), listed in signoff/pending.
    * - 4
      - A flat top and the fixed 1 pF load push the peak 170 to 190 kHz off the band middle at slow.
      - fatal
@@ -58,7 +58,7 @@ run named in the README (after trim, with pole 1 extracted).
      - Compensation per node by its own load: the CMFB output is high-impedance and the gate capacitance
        of the loads on vctl is the dominant pole. The 1 pF ballast capacitors on nodes 1 and 2 are kept.
      - cmfb bench at every corner, breaking all six loops by voltage and current injection with the
-       receivers, sources and loads in place (53 to 87 degrees).
+       receivers, sources and loads in place (61 to 88 degrees, and 53 to 90 at the crossings).
    * - 7
      - A lead of 0.36 degrees of g at 2 MHz moves the peak by 3.8% from a model without phase.
      - serious
@@ -69,7 +69,7 @@ run named in the README (after trim, with pole 1 extracted).
      - A 0.7% cell match needs large devices whose capacitance gives the lead of finding 7.
      - serious
      - Cell gm sigma of about 2%, every cell its own instance.
-     - ac bench with 30 fixed-seed samples at tt (row irr_mismatch), worst 43.8 dB against 30 dB. The
+     - ac bench with 30 fixed-seed samples at tt (row irr_mismatch), worst 43.6 dB against 30 dB. The
        1000-sample model run comes with the model.
    * - 9
      - A fixed im3 drive reads 1.8 to 2.6 dB optimistic at slow.
@@ -110,14 +110,15 @@ short run. Each has its test or run.
        which is not enough (doc/headroom.md).
      - im3 bench at slow and tt (row im3), printing tones, IM3 and common-mode ripple of every node and
        the least saturation margin of the sources and loads over the window; gm bench margins at every
-       corner. Still open at slow (-22.2 dBc), listed in signoff/pending with three recorded attempts.
+       corner. Still open at slow (-25.1 dBc), listed in signoff/pending with three recorded attempts.
    * - 12
      - The im3 bench at slow gives -17.2 dBc. Node 1 swings 1.4 to 1.6 times the output, and 12 to 24 mV
        of common-mode ripple at 100 kHz and 4 MHz rides on every node.
      - fatal
      - Diagnosis: the loads' output conductance rises from 0.5 to 5 uS between 0.2 and 0.1 V of VDS at
        slow, against g = 5.7 uS, so the nodes carry a conductance that moves with the signal even while
-       every device is in saturation. See case 11 for the fix tried.
+       every device is in saturation. See case 11 for the fix tried. A slower CMFB amplifier (case 18)
+       gave 3 dB more.
      - The compression figures of the im3 bench (doc/headroom.md), and `make im3-mismatch`, 10 fixed-seed
        samples at slow (doc/im3_mismatch.md). Open.
    * - 13
@@ -163,3 +164,18 @@ short run. Each has its test or run.
        extracted core.
      - nodes bench at tt (C1 = C3 = 1.487 pF, couplings 4.00, 8.00, 4.00 g); LVS of bif_pole1; ac bench on
        the extracted core at every corner.
+   * - 18
+     - With the deeper well bias, node 3's common-mode loop fell to 45 degrees at fast and to 44.9 degrees
+       at the crossing ss, 1.98 V, -40 C, R and C high. Adding capacitance to the node or to its load line
+       made it worse.
+     - serious
+     - The CMFB degeneration devices are 20 um long instead of 16 um, so the amplifier is slower against
+       the loads; the leakage of the wells no longer reaches vcm (second replica stack).
+     - cmfb bench at every corner (row cmfb_pm, 61.1 degrees at fast) and at the crossings (52.8 degrees
+       at ss, 1.98 V, -40 C), doc/crossings.md.
+   * - 19
+     - At ff, 1.62 V, 105 C with R and C high the trim reaches its last code and the peak transimpedance
+       is 92.3 dBohm against 94 dBohm. g is 1.3 times that of tt and the loads lose 5.7 dB more when hot.
+     - serious
+     - None yet. It needs a wider trim range or less node loss when hot at low supply.
+     - `make crossings` (doc/crossings.md). Open, listed in signoff/pending.

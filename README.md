@@ -18,19 +18,19 @@ From `signoff run signoff/bitimage_filter.toml` on this revision (the run that C
 
 | Row | Limit | tt | slow | fast |
 | --- | --- | --- | --- | --- |
-| Centre frequency (fc) | 1.9 to 2.1 MHz | 2.012 | 1.978 | 1.974 |
-| Image rejection, 1.5 to 2.5 MHz (irr_band) | at least 40 dB | 45.8 | 44.4 | 47.8 |
-| Image rejection at 2 MHz, worst of 30 samples (irr_mismatch) | at least 30 dB | IRR_MISMATCH | | |
-| Gain at 2 MHz less gain at 3 MHz (att_3m) | at least 12 dB | 15.5 | 15.6 | 18.4 |
-| Peak transimpedance (main_gain) | 94 to 106 dBohm | 99.6 | 96.4 | 101.5 |
-| IM3, two 100 mV tones at 1.95 and 2.05 MHz (im3) | at most -35 dBc | IM3_TT | IM3_SLOW (open) | |
+| Centre frequency (fc) | 1.9 to 2.1 MHz | 2.013 | 1.975 | 1.976 |
+| Image rejection, 1.5 to 2.5 MHz (irr_band) | at least 40 dB | 45.9 | 44.4 | 47.9 |
+| Image rejection at 2 MHz, worst of 30 samples (irr_mismatch) | at least 30 dB | 43.6 | | |
+| Gain at 2 MHz less gain at 3 MHz (att_3m) | at least 12 dB | 15.6 | 15.7 | 18.6 |
+| Peak transimpedance (main_gain) | 94 to 106 dBohm | 99.6 | 96.3 | 101.5 |
+| IM3, two 100 mV tones at 1.95 and 2.05 MHz (im3) | at most -35 dBc | -37.9 | -25.1 (open) | |
 | Supply current, 1.8 V, 27 C, code 7 (idd) | at most 450 uA | 349 | | |
 | Image rejection from a power-up transient (main_tt) | at least 30 dB | 53.2 | | |
-| Worst CMFB phase margin of six loops (cmfb_pm) | at least 45 deg | CMFB_TT | CMFB_SLOW | CMFB_FAST |
+| Worst CMFB phase margin of six loops (cmfb_pm) | at least 45 deg | 70.9 | 85.9 | 61.1 |
 | Bias current after a fast and a slow ramp (startup) | at least 1 uA | 4.51 | 3.10 | 6.44 |
-| Input-referred noise at 2 MHz, one input pair (noise_stretch, stretch) | at most 5 pA/rtHz | 6.48 | 6.98 | 6.27 |
+| Input-referred noise at 2 MHz, one input pair (noise_stretch, stretch) | at most 5 pA/rtHz | 6.49 | 7.00 | 6.26 |
 | Trim code picked | | 8 | 14 | 2 |
-| Peak less the middle of the -3 dB band | | -38 kHz | -42 kHz | -17 kHz |
+| Peak less the middle of the -3 dB band | | -34 kHz | -40 kHz | -13 kHz |
 
 `signoff run signoff/bif_pole1.toml` judges the drawn core alone: zero DRC errors in KLayout's kit deck and in Magic's full rules, an LVS match (176 devices, 17 ports), and irr_band on the extracted core in the full circuit at tt, slow and fast (doc/layout_pole1.md). It ends in SIGNOFF PASS.
 
@@ -47,7 +47,7 @@ Two commands on a machine with the tools below:
     make run      # the filter at typical: the benches that have rows, side by side at tt, then a table
     make test     # the measurement code's tests, then the whole sign-off of every configuration (what CI runs)
 
-Both install the Python packages of requirements.txt first and draw pole 1 (`make layout`). `make run` takes about 6 minutes on 8 cores. `.ci/run` calls `make test`, which took CI_TIME on 8 cores from a clean clone with an empty HOME; on a machine of 2 cores it needs about CI_TWO_CORES, within CI's 120 minutes.
+Both install the Python packages of requirements.txt first and draw pole 1 (`make layout`). `make run` took 6 minutes with three benches at a time (`RUN_JOBS=3`). `.ci/run` calls `make test`, which took 26 minutes on 8 cores from a clean clone with an empty HOME and 109 minutes of CPU time. On a machine of 2 cores it needs about 60 minutes, within CI's 120 minutes.
 
 Other targets, outside CI: `make crossings` (doc/crossings.md), `make im3-mismatch` (IM3 at slow with 10 mismatch samples, doc/im3_mismatch.md), `make mixer-current` (the ac bench at tt with the mixer current 20% low and high), `make mismatch-doc` (doc/mismatch.md from the last sign-off run), `make plots`, `make layout-png`, and single benches as `make ac`, `make gm` and so on.
 

@@ -27,15 +27,15 @@ A complex Gm-C bandpass filter for the 2 MHz low-IF Bluetooth channel, fed by th
 | Signal for 100 mV differential peak at the output | 1.06 uA mixed-mode at tt (im3 bench) |
 | Supply current | 349 uA at 1.8 V, 27 C (idd bench, code 7) |
 
-The mixer's DC current may move by 20% either way with little effect (`make mixer-current`, the ac bench at tt):
+The mixer's DC current may move by 20% either way with little effect (`make mixer-current`, the ac bench at tt; the 20 uA column is from the sign-off run):
 
 | Mixer current into each pin | 16 uA | 20 uA | 24 uA |
 | --- | --- | --- | --- |
 | Trim code | 8 | 8 | 8 |
-| Centre frequency | 2.017 MHz | 2.012 MHz | 2.009 MHz |
-| Peak transimpedance | 99.68 dBohm | 99.65 dBohm | 99.54 dBohm |
-| Image rejection, 1.5 to 2.5 MHz | 46.0 dB | 45.8 dB | 45.8 dB |
-| Node 1 common-mode offset from vcm | -1.34 mV | -0.92 mV | -0.91 mV |
+| Centre frequency | 2.017 MHz | 2.013 MHz | 2.009 MHz |
+| Peak transimpedance | 99.68 dBohm | 99.61 dBohm | 99.54 dBohm |
+| Image rejection, 1.5 to 2.5 MHz | 46.0 dB | 45.9 dB | 45.8 dB |
+| Node 1 common-mode offset from vcm | -1.34 mV | -1.11 mV | -0.91 mV |
 
 The cells' input and triode devices sit in an n-well on vnw, forward biased by about half their VSG: 0.58 V at slow, 0.52 V at tt and 0.38 V at fast (gm bench, well_forward_v). The junctions then draw 0.02 uA in all at slow, 0.32 uA at tt, 0.98 uA at fast and 1.28 uA at ff, 1.62 V, 105 C with R and C high (operating points of the whole filter with the trimmed codes 14, 8, 2 and 13, schematic pole 1). This current comes from the cells' own sources, about 1% of IB at the hot crossing.
 
@@ -45,8 +45,8 @@ The input-referred noise is the density of one input pair's mixed-mode current (
 
 | Noise bench | tt (code 8) | slow (code 14) | fast (code 2) |
 | --- | --- | --- | --- |
-| Input-referred noise at 2 MHz | 6.48 pA/rtHz | 6.98 pA/rtHz | 6.27 pA/rtHz |
-| Z_II, Z_QI | 48.0, 48.0 kohm | 32.8, 32.9 kohm | 59.2, 59.3 kohm |
+| Input-referred noise at 2 MHz | 6.49 pA/rtHz | 7.00 pA/rtHz | 6.26 pA/rtHz |
+| Z_II, Z_QI | 47.8, 47.8 kohm | 32.6, 32.6 kohm | 59.2, 59.2 kohm |
 
 The stretch goal of 5 pA/rtHz is missed at every corner.
 
@@ -56,11 +56,11 @@ The code scales the cell current geometrically, IB = 0.40 I0 4^(code/15), so eac
 
 ## Mismatch
 
-doc/mismatch.md holds the statistics of the 30 fixed-seed samples at tt of the sign-off run (row irr_mismatch): the worst image rejection at 2 MHz and over the band, and the sigma of each node's common-mode offset from vcm.
+doc/mismatch.md holds the statistics of the 30 fixed-seed samples at tt of the sign-off run (row irr_mismatch). The worst image rejection at 2 MHz is 43.6 dB against the 30 dB row. Over 1.5 to 2.5 MHz the least of the samples is 39.2 dB, so the 40 dB of the nominal row irr_band is not held by every sample. The node common-mode offsets from vcm have a sigma of 7 to 10 mV (8.4 mV over all six nodes) and reach 27 mV, which a node must also find room for in the headroom window at slow.
 
 ## Linearity
 
-IM3 of two 100 mV tones at 1.95 and 2.05 MHz is -38.8 dBc at tt and -41.6 dBc at fast, and -22.2 dBc at slow (ss, 1.62 V, -40 C), which misses the -35 dBc row. doc/headroom.md gives the cause and doc/im3_mismatch.md the spread over 10 mismatch samples at slow.
+IM3 of two 100 mV tones at 1.95 and 2.05 MHz is -37.9 dBc at tt and -25.1 dBc at slow (ss, 1.62 V, -40 C), which misses the -35 dBc row (sign-off run). doc/headroom.md gives the cause and doc/im3_mismatch.md the spread over 10 mismatch samples at slow.
 
 ## Curves
 
@@ -72,7 +72,7 @@ doc/response.png is the transimpedance of the I output at tt for the signal and 
 | --- | --- | --- |
 | bif_gm | g 4.86 uS at IB 3.68 uA, phase 0.11 deg at 2 MHz, two-tone IM3 -60 dBc at tt (gm bench) | doc/gm_cell.md |
 | bif_bias | I0 4.51 uA at tt, DAC range 3.9, steps 8.4 to 10.4% in IB | doc/bias.md |
-| bif_cmfb | six loops, phase margin 53 to 87 deg over the corners (cmfb bench) | doc/failure_cmfb_loop.md |
+| bif_cmfb | six loops, phase margin 61 to 88 deg over the corners and 53 to 90 deg over the crossings (cmfb bench) | doc/failure_cmfb_loop.md |
 | bif_receiver | common-gate PMOS on each pin, 3.67 folded sources on I0 and one on the node 1 CMFB line | doc/failure_fixture_current.md |
 | bif_pole1 | drawn core, 403.5 by 205.2 um (82,782 um2), DRC and LVS clean | doc/layout_pole1.md |
 
