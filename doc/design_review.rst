@@ -162,7 +162,7 @@ short run. Each has its test or run.
      - serious
      - nf=2 on every copy of the source and load, as drawn; C1 resized from the nodes bench with the
        extracted core.
-     - nodes bench at tt (C1 = C3 = 1.487 pF, couplings 4.00, 8.00, 4.00 g); LVS of bif_pole1; ac bench on
+     - nodes bench at tt (C1 = 1.515 pF, C3 = 1.502 pF, couplings 4.00, 8.00, 4.00 g); LVS of bif_pole1; ac bench on
        the extracted core at every corner.
    * - 18
      - With the deeper well bias, node 3's common-mode loop fell to 45 degrees at fast and to 44.9 degrees
