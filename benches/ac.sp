@@ -5,6 +5,7 @@ bitimage-filter complex response
 .include $ROOT/ip/bif_pole3.sp
 .include $ROOT/ip/bitimage_filter.sp
 .include $ROOT/benches/fixture.sp
+.include $ROOT/benches/trim_code.sp
 vsupply vdd 0 {vdd}
 
 * SIGNAL OR IMAGE

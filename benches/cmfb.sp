@@ -7,6 +7,7 @@ bitimage-filter common-mode loop gain
 .include $ROOT/ip/bif_pole3.sp
 .include broken_top.sp
 .include $ROOT/benches/fixture.sp
+.include $ROOT/benches/trim_code.sp
 vsupply vdd 0 {vdd}
 
 * Each loop is cut between its CMFB amplifier output and its load line by a series voltage source and a

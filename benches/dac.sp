@@ -4,6 +4,7 @@ bitimage-filter trim DAC steps in the whole circuit
 .include $ROOT/ip/bif_pole3.sp
 .include $ROOT/ip/bitimage_filter.sp
 .include $ROOT/benches/fixture.sp
+.include $ROOT/benches/trim_code.sp
 vsupply vdd 0 {vdd}
 
 * IB is read from one cell's current source at each code, with every load and the receivers in place.

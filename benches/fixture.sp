@@ -2,16 +2,6 @@
 xdut iip iin iqp iqn oip oin oqp oqn trim3 trim2 trim1 trim0 vdd vss bitimage_filter
 vground vss 0 0
 
-* TRIM CODE
-.param bit0 = {code - 2*floor(code/2)}
-.param bit1 = {floor(code/2) - 2*floor(code/4)}
-.param bit2 = {floor(code/4) - 2*floor(code/8)}
-.param bit3 = {floor(code/8)}
-vtrim0 trim0 0 {vdd*bit0}
-vtrim1 trim1 0 {vdd*bit1}
-vtrim2 trim2 0 {vdd*bit2}
-vtrim3 trim3 0 {vdd*bit3}
-
 * MIXER SOURCE
 * imix is the mixer's DC output current, delivered net into each pin. Its 200 kohm output resistance
 * returns to the pins' mean DC level, low-passed at 160 kHz, so that it carries no DC and is an AC ground

@@ -82,6 +82,9 @@ let ph3 = phd[2]
 echo "phase_1m5_deg = $&ph1"
 echo "phase_2m_deg = $&ph2"
 echo "phase_2m5_deg = $&ph3"
+let yin = -(i(einp) - i(einn))/2
+let cinput = imag(yin[1])/(2*pi*2e6)*1e15
+echo "cin_ff = $&cinput"
 
 * OUTPUT CONDUCTANCE
 alter vdiff acmag = 0

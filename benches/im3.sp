@@ -6,6 +6,7 @@ bitimage-filter two-tone intermodulation
 .include $ROOT/ip/bif_pole3.sp
 .include $ROOT/ip/bitimage_filter.sp
 .include $ROOT/benches/fixture.sp
+.include $ROOT/benches/trim_code.sp
 vsupply vdd 0 pwl(0 0 5u {vdd})
 
 * TWO QUADRATURE TONES

@@ -6,6 +6,7 @@ bitimage-filter input-referred noise
 .include $ROOT/ip/bif_pole3.sp
 .include $ROOT/ip/bitimage_filter.sp
 .include $ROOT/benches/fixture.sp
+.include $ROOT/benches/trim_code.sp
 vsupply vdd 0 {vdd}
 
 * ONE INPUT PAIR AT A TIME

@@ -5,6 +5,7 @@ bitimage-filter bias start-up from a fast and a slow supply ramp
 .include $ROOT/ip/bif_pole3.sp
 .include $ROOT/ip/bitimage_filter.sp
 .include $ROOT/benches/fixture.sp
+.include $ROOT/benches/trim_code.sp
 
 * SUPPLY RAMP
 vsupply vdd 0 pwl(0 0 {ramp} {vdd})

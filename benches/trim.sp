@@ -4,6 +4,7 @@ bitimage-filter trim sweep
 .include $ROOT/ip/bif_pole3.sp
 .include $ROOT/ip/bitimage_filter.sp
 .include $ROOT/benches/fixture.sp
+.include $ROOT/benches/trim_code.sp
 vsupply vdd 0 {vdd}
 
 * SIGNAL, Q LAGGING I

@@ -87,9 +87,11 @@ run named in the README (after trim, with pole 1 extracted).
 Second review and later findings
 --------------------------------
 
-A second reading of the plan, again with nothing simulated, found case 11. Cases 12 to 17 were found
-later in the circuits, the benches and the measurement code, each worked out from the netlists and a
-short run. Each has its test or run.
+A second reading of the plan, again with nothing simulated, found case 11. Cases 12 to 21 were found
+later in the circuits, the benches, the model and the measurement code, each worked out from the netlists
+and a short run. Cases 22 to 25 are slips planted in copies of the project, one in the bias, one in a
+coupling cell, one in the layout of pole 1 and one in the trim register, to show that the sign-off
+catches them. Each has its test or run, and a figure from another run than the sign-off names it.
 
 .. list-table::
    :header-rows: 1
@@ -179,3 +181,45 @@ short run. Each has its test or run.
      - serious
      - None yet. It needs a wider trim range or less node loss when hot at low supply.
      - `make crossings` (doc/crossings.md). Open, listed in signoff/pending.
+   * - 20
+     - At fast the coupling terms of the whole filter are 2.6% below the g of the gm deck's single cell,
+       because vnw carries the junction current of every cell in the filter (0.30 V of forward bias against
+       0.38 V in the gm deck). A model fed from the single cell then puts fc 1.6% high.
+     - minor
+     - None needed against the 3% row. doc/model.md gives the cause.
+     - model bench at every corner (rows model_fc and model_gain): 0.14, 0.21 and 1.57% and 0.045, 0.035
+       and 0.14 dB at tt, slow and fast.
+   * - 21
+     - Icarus under d_cosim runs one analysis per ngspice session. The image transient after `reset` ran
+       with every trim pin at 0 V and no error, and a missing compiled register gave the same.
+     - serious
+     - One transient per ngspice run; the bench checks the build and reads the register's code from the
+       pins before and after the bus write (doc/failure_cosim_one_analysis.md).
+     - tran bench at tt (row main_tt, with the register in the run); tests/test_tran_register.py.
+   * - 22
+     - Planted: the bias start-up sense device gated from gp instead of nb, a wiring slip that leaves the
+       beta multiplier in its zero-current state.
+     - fatal
+     - tests/faults/startup_sense_gate.patch, applied to a copy by the sign-off.
+     - [[fault]] startup_sense_gate, caught by row startup (iref 1.7e-11, 6.9e-17 and 1.4e-7 uA at tt,
+       slow and fast).
+   * - 23
+     - Planted: one I-to-Q coupling cell of pole 3 with its inputs not crossed, so it couples with the
+       wrong sign.
+     - serious
+     - tests/faults/pole3_coupling_uncrossed.patch.
+     - [[fault]] pole3_coupling_uncrossed, caught by row model_gain (2.71 dB at tt, 2.58 dB at slow); the
+       model keeps the ladder of the plan.
+   * - 24
+     - Planted: the bottom-plate lane of two C1 halves run to their top-plate trunk in the layout script,
+       which stays DRC clean and removes half of C1.
+     - fatal
+     - tests/faults/pole1_c1_lane.patch.
+     - [[fault]] c1_lane in signoff/bif_pole1.toml, caught by LVS (6 MIM capacitors in the layout against
+       8).
+   * - 25
+     - Planted: the trim register resets to code 8 instead of the typical code 7.
+     - serious
+     - tests/faults/trim_reset_code.patch.
+     - [[fault]] trim_reset_code, caught by row logic_bench (206 failed checks); the tran bench also
+       reads the reset code from the pins.

@@ -8,31 +8,53 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from meas.response import peak  # noqa: E402
+from meas.response import irr, peak  # noqa: E402
 from meas.table import complex_column, read_table  # noqa: E402
 
-USAGE = "usage: python3 doc/plots.py AC_RUN_FOLDER OUT_FOLDER"
+USAGE = "usage: python3 doc/plots.py AC_FOLDER OUT_FOLDER  (AC_FOLDER holds the ac bench's tt, slow and fast runs)"
+CORNERS = ("tt", "slow", "fast")
+NAMES = ["frequency", "i_re", "i_im", "q_re", "q_im"]
 
 
-def response(run, out):
-    names = ["frequency", "i_re", "i_im", "q_re", "q_im"]
-    signal = read_table(run / "ac_signal.txt", names)
-    image = read_table(run / "ac_image.txt", names)
-    freq = signal["frequency"] / 1e6
-    zt_signal = 20 * np.log10(np.abs(complex_column(signal, "i_re", "i_im")) / 1e-6)
-    zt_image = 20 * np.log10(np.abs(complex_column(image, "i_re", "i_im")) / 1e-6)
+def outputs(run):
+    signal = read_table(run / "ac_signal.txt", NAMES)
+    image = read_table(run / "ac_image.txt", NAMES)
+    return (signal["frequency"], complex_column(signal, "i_re", "i_im"), complex_column(image, "i_re", "i_im"),
+            complex_column(signal, "q_re", "q_im"), complex_column(image, "q_re", "q_im"))
 
+
+def response(runs, out):
     figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
-    axis.plot(freq, zt_signal, label="signal (Q lags I)")
-    axis.plot(freq, zt_image, label="image (I inverted)")
+    for (corner, run), colour in zip(runs.items(), ("C0", "C1", "C2")):
+        freq, signal_i, image_i, _, _ = outputs(run)
+        axis.plot(freq / 1e6, 20 * np.log10(np.abs(signal_i) / 1e-6), color=colour, label=f"signal, {corner}")
+        axis.plot(freq / 1e6, 20 * np.log10(np.abs(image_i) / 1e-6), color=colour, linestyle="--",
+                  label=f"image, {corner}")
     axis.axvspan(1.5, 2.5, color="0.9", zorder=0)
     axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel("transimpedance, I output (dBohm)")
     axis.set_ylim(20, 105)
     axis.grid(True, color="0.8")
-    axis.legend(loc="lower right")
+    axis.legend(loc="lower right", fontsize=7, ncol=2)
     figure.tight_layout()
     figure.savefig(out / "response.png")
+
+
+def rejection(runs, out):
+    figure, axis = plt.subplots(figsize=(6, 3.0), dpi=100)
+    for corner, run in runs.items():
+        freq, signal_i, image_i, signal_q, image_q = outputs(run)
+        band = (freq >= 1.2e6) & (freq <= 2.8e6)
+        values = irr(freq, signal_i, image_i, signal_q, image_q)
+        axis.plot(freq[band] / 1e6, values[band], label=corner)
+    axis.axvspan(1.5, 2.5, color="0.9", zorder=0)
+    axis.axhline(40, color="0.3", linewidth=0.8)
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("image rejection (dB)")
+    axis.grid(True, color="0.8")
+    axis.legend(loc="lower center")
+    figure.tight_layout()
+    figure.savefig(out / "rejection.png")
 
 
 def trim(run, out):
@@ -56,6 +78,11 @@ def trim(run, out):
 if __name__ == "__main__":
     if len(sys.argv) != 3:
         sys.exit(USAGE)
-    run, out = Path(sys.argv[1]), Path(sys.argv[2])
-    response(run, out)
-    trim(run, out)
+    folder, out = Path(sys.argv[1]), Path(sys.argv[2])
+    runs = {corner: folder / corner for corner in CORNERS}
+    missing = [str(run) for run in runs.values() if not run.is_dir()]
+    if missing:
+        sys.exit(f"error: no ac run in {', '.join(missing)}")
+    response(runs, out)
+    rejection(runs, out)
+    trim(runs["tt"], out)

@@ -281,14 +281,88 @@ def compression(corner):
 
 
 # POWER-UP TRANSIENT
+# The trim register acts in the tran deck: reset at power-up, then one bus write of the trimmed code.
+REGISTER_SOURCE = ROOT / "rtl" / "bif_trim.sv"
+REGISTER = ROOT / "build" / "rtl" / "bif_trim.vvp"
+RESET_CODE = 7
+WRITE_EDGE = 3.05e-6
+TRAN_WINDOW = 10e-6
+PINS = ["pin3", "pin2", "pin1", "pin0"]
+LOGIC_MARGIN = 0.1  # of the supply, for a pin read as a logic level or taken as settled
+
+# Icarus and d_cosim print these for a register that did not run, and ngspice carries on
+COSIM_FATAL = re.compile(r"unable to open|can not be reused|mismatched xspice|time reversal", re.IGNORECASE)
+
+
+def compiled_register():
+    """The Icarus build of bif_trim, which must be newer than its source."""
+    if not REGISTER.is_file():
+        raise MeasureError(f"{REGISTER} is missing, so the trim register cannot run (make rtl builds it)")
+    if REGISTER.stat().st_mtime < REGISTER_SOURCE.stat().st_mtime:
+        raise MeasureError(f"{REGISTER} is older than {REGISTER_SOURCE} (make rtl rebuilds it)")
+
+
+def pin_code(table, index):
+    """The code on the trim pins at one sample, each pin within the logic margin of a rail."""
+    supply = table["supply"][index]
+    code = 0
+    for pin in PINS:
+        level = table[pin][index]
+        if abs(level) <= LOGIC_MARGIN * supply:
+            bit = 0
+        elif abs(level - supply) <= LOGIC_MARGIN * supply:
+            bit = 1
+        else:
+            raise MeasureError(f"{pin} is {level:.3f} V at {table['time'][index] * 1e6:.3f} us with the supply "
+                               f"at {supply:.3f} V, so it is no logic level")
+        code = 2 * code + bit
+    return code
+
+
+def register_state(table, written):
+    """Code held after reset, code held at the end, and the time at which every pin has settled."""
+    time = table["time"]
+    before_write = int(np.searchsorted(time, WRITE_EDGE - 100e-9))
+    if not 0 < before_write < len(time):
+        raise MeasureError("the record does not cover the register write")
+    after_reset = pin_code(table, before_write)
+    if after_reset != RESET_CODE:
+        raise MeasureError(f"the register held code {after_reset} after reset, not {RESET_CODE}")
+    held = pin_code(table, len(time) - 1)
+    if held != written:
+        raise MeasureError(f"the register holds code {held} at the end, not the code written ({written})")
+    band = LOGIC_MARGIN * table["supply"][-1]
+    away = np.zeros(len(time), dtype=bool)
+    for pin in PINS:
+        away |= np.abs(table[pin] - table[pin][-1]) > band
+    settled = time[np.flatnonzero(away)[-1] + 1] if away.any() else time[0]
+    if settled > time[-1] - TRAN_WINDOW:
+        raise MeasureError(f"the trim pins settle at {settled * 1e6:.2f} us, inside the measurement window")
+    return after_reset, held, settled
+
+
 def bench_tran(corner):
     code, _ = trim(corner)
-    simulate(corner, "tran", deck_text(corner, "tran", {"code": code}), ["tran_signal.txt", "tran_image.txt"])
-    signal = read_table(corner.folder / "tran_signal.txt", ["time", "out_i", "out_q"])
-    image = read_table(corner.folder / "tran_image.txt", ["time", "out_i", "out_q"])
+    compiled_register()
+    runs, states = {}, {}
+    for name, phase in (("signal", 90), ("image", 270)):
+        params = {"code": code, "phase_i": phase, "write_edge": f"{WRITE_EDGE:g}"}
+        log = simulate(corner, f"tran_{name}", deck_text(corner, "tran", params), ["tran.txt"])
+        bad = [line for line in log.read_text().splitlines() if COSIM_FATAL.search(line)]
+        if bad:
+            raise MeasureError(f"tran_{name}: {bad[0].strip()} (see {log})")
+        record = corner.folder / f"tran_{name}.txt"
+        (corner.folder / "tran.txt").replace(record)
+        runs[name] = read_table(record, ["time", "out_i", "out_q", "supply"] + PINS)
+        states[name] = register_state(runs[name], code)
+    after_reset, held, settled = states["signal"]
+    signal, image = runs["signal"], runs["image"]
     rejection = irr_tran(signal["time"], signal["out_i"], signal["out_q"], image["out_i"], image["out_q"],
-                         image_time=image["time"])
+                         window=TRAN_WINDOW, image_time=image["time"])
     report("trim_code", code)
+    report("reset_code", after_reset)
+    report("register_code", held)
+    report("write_settled_us", settled * 1e6)
     report("irr_2m_db", rejection)
 
 

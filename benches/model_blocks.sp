@@ -1,0 +1,113 @@
+bitimage-filter blocks of the Verilog-A model
+.param code=7
+.param imix=20u
+
+* SUPPLY AND TRIM
+vsupply vdd 0 {vdd}
+vground vss 0 0
+.param bit0 = {code - 2*floor(code/2)}
+.param bit1 = {floor(code/2) - 2*floor(code/4)}
+.param bit2 = {floor(code/4) - 2*floor(code/8)}
+.param bit3 = {floor(code/8)}
+vtrim0 trim0 0 {vdd*bit0}
+vtrim1 trim1 0 {vdd*bit1}
+vtrim2 trim2 0 {vdd*bit2}
+vtrim3 trim3 0 {vdd*bit3}
+
+* BIAS
+xbias trim3 trim2 trim1 trim0 vbp vbn vnw vcm vgc vdd vss bif_bias
+
+* LOAD REFERENCE
+* As in the gm bench, a cell held at vcm by its own CMFB amplifier sets vcmfb.
+ecopy cmc 0 vcm 0 1
+xreference cmc cmc refp refn vbp vnw vcmfb vdd vss bif_gm
+xreference_cmfb refp refn vcm vcmfb vbp vnw vdd vss bif_cmfb
+cref_p refp 0 1p
+cref_n refn 0 1p
+cref_gates vcmfb 0 20p
+
+* UNIT CELLS
+* Four cells share one bias, so their spread is their own mismatch and not that of the bias, which
+* moves every cell of the filter together and is taken out by the trim.
+vdiff x 0 dc 0 ac 1
+einp inp cmc x 0 0.5
+einn inn cmc x 0 -0.5
+xcell1 inp inn outp1 outn1 vbp vnw vcmfb vdd vss bif_gm
+xcell2 inp inn outp2 outn2 vbp vnw vcmfb vdd vss bif_gm
+xcell3 inp inn outp3 outn3 vbp vnw vcmfb vdd vss bif_gm
+xcell4 inp inn outp4 outn4 vbp vnw vcmfb vdd vss bif_gm
+vop1 outp1 cmc 0
+von1 outn1 cmc 0
+vop2 outp2 cmc 0
+von2 outn2 cmc 0
+vop3 outp3 cmc 0
+von3 outn3 cmc 0
+vop4 outp4 cmc 0
+von4 outn4 cmc 0
+
+* RECEIVER
+* The mixer's DC current and a signal current into each pin, with no source network, so that the pin
+* voltage gives the receiver's own input admittance. Its outputs are held at vcm.
+ipin_p 0 iip dc {imix} ac 1u
+ipin_n 0 iin dc {imix} ac 1u 180
+xreceiver iip iin routp routn vgc vbn vcmfb vdd vss bif_receiver
+vrp routp cmc 0
+vrn routn cmc 0
+
+* MIM CAPACITORS
+* One half of C1, C2 and C3 as the pole sections size them, and three more of C1 for its spread.
+vmim1 m1 0 dc 0 ac 1
+vmim2 m2 0 dc 0 ac 1
+vmim3 m3 0 dc 0 ac 1
+vmim4 m4 0 dc 0 ac 1
+vmim5 m5 0 dc 0 ac 1
+vmim6 m6 0 dc 0 ac 1
+xmim1 m1 0 sky130_fd_pr__cap_mim_m3_1 w=10.09 l=10.09
+xmim2 m2 0 sky130_fd_pr__cap_mim_m3_1 w=10.09 l=10.09
+xmim3 m3 0 sky130_fd_pr__cap_mim_m3_1 w=10.09 l=10.09
+xmim4 m4 0 sky130_fd_pr__cap_mim_m3_1 w=10.09 l=10.09
+xmim5 m5 0 sky130_fd_pr__cap_mim_m3_1 w=21.97 l=21.97
+xmim6 m6 0 sky130_fd_pr__cap_mim_m3_1 w=12.37 l=12.37
+
+.control
+set units=radians
+op
+ac lin 1 2meg 2meg
+let omega = 2*pi*2e6
+
+* CELLS
+let k = 1
+while k < 5
+  set tag = "$&k"
+  let value = -real(i(vop{$tag}) - i(von{$tag}))/2*1e6
+  echo "cell{$tag}_g_us = $&value"
+  let k = k + 1
+end
+
+* RECEIVER
+* Mixed-mode pin voltage and output current per 1 uA of mixed-mode input current
+let vpin = (v(iip) - v(iin))/2
+let admittance = 1e-6/vpin
+let iout = (i(vrp) - i(vrn))/2
+let gain = iout/(real(admittance)*vpin)
+let value = real(admittance)*1e6
+echo "receiver_gin_us = $&value"
+let value = imag(admittance)/omega*1e15
+echo "receiver_cin_ff = $&value"
+let value = real(gain)
+echo "receiver_alpha = $&value"
+let value = 180/pi*atan(imag(gain)/real(gain))
+echo "receiver_alpha_phase_deg = $&value"
+let value = abs(iout)/1e-6
+echo "receiver_current_gain = $&value"
+
+* MIM CAPACITORS
+let k = 1
+while k < 7
+  set tag = "$&k"
+  let value = -imag(i(vmim{$tag}))/omega*1e15
+  echo "mim{$tag}_ff = $&value"
+  let k = k + 1
+end
+.endc
+.end

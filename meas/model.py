@@ -1,0 +1,572 @@
+import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from meas import MeasureError
+from meas.bench import CODES, ROOT, SIMULATION_MINUTES, SPICEINIT, Corner, deck_text, report, same_state, simulate, trim
+from meas.response import irr_at, irr_min, peak, worst
+from meas.table import complex_column, read_table
+
+NETLIST = ROOT / "model" / "bitimage_filter_model.sp"
+OSDI = [ROOT / "build" / "model" / f"{name}.osdi" for name in ("bif_gm", "bif_node", "bif_receiver")]
+NODES = ["1i", "2i", "3i", "1q", "2q", "3q"]  # the order of the nodes bench
+F_NODE = 2e6
+PHASES = {"phase_1m5_deg": 1.5e6, "phase_2m_deg": 2e6, "phase_2m5_deg": 2.5e6}
+GM_FIGURES = ["g_us", "gout_ns", "cin_ff"] + list(PHASES)
+BLOCK_FIGURES = ([f"cell{k}_g_us" for k in range(1, 5)] + [f"mim{k}_ff" for k in range(1, 7)]
+                 + ["receiver_gin_us", "receiver_cin_ff", "receiver_alpha"])
+MIM_SIZES = {1: "bif_pole1", 2: "bif_pole1", 3: "bif_pole1", 4: "bif_pole1", 5: "bif_pole2", 6: "bif_pole3"}
+SWEEP = "ac lin 701 0.5meg 4meg"  # the grid of the ac bench
+PINS = ("ip", "in", "qp", "qn")
+
+
+# PRINTED FIGURES
+
+def figures(text, names):
+    """The named figures that a deck printed as 'name = value' lines, each once and finite."""
+    found = {}
+    for name, value in re.findall(r"^(\w+) = (.*?)\s*$", text, re.MULTILINE):
+        if name not in names:
+            continue
+        if name in found:
+            raise MeasureError(f"{name} is printed twice")
+        try:
+            number = float(value)
+        except ValueError:
+            raise MeasureError(f"{name} = {value} is not a number")
+        if not np.isfinite(number):
+            raise MeasureError(f"{name} is not finite")
+        found[name] = number
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"no figure {', '.join(missing)}")
+    return found
+
+
+# UNIT CELL
+
+def phase_times(phases):
+    """Zero and pole time constants (s) of g from its phase in degrees at given frequencies.
+
+    The phase is fitted as omega tau through the origin. A lead (tau > 0) becomes a zero and a lag a pole.
+    """
+    omega = 2 * np.pi * np.array(list(phases.keys()), dtype=float)
+    angle = np.radians(np.array(list(phases.values()), dtype=float))
+    if omega.size == 0 or not np.all(np.isfinite(angle)) or np.any(omega <= 0):
+        raise MeasureError("no phase of g to fit")
+    tau = float(np.sum(omega * angle) / np.sum(omega ** 2))
+    return (tau, 0.0) if tau >= 0 else (0.0, -tau)
+
+
+def cell_parameters(values):
+    """Model parameters of the unit cell from the figures of the gm deck."""
+    if values["g_us"] <= 0:
+        raise MeasureError(f"g of {values['g_us']} uS is not positive")
+    tz, tp = phase_times({frequency: values[name] for name, frequency in PHASES.items()})
+    return {"g": values["g_us"] * 1e-6, "gout": values["gout_ns"] * 1e-9, "cin": values["cin_ff"] * 1e-15,
+            "tz": tz, "tp": tp}
+
+
+# LADDER
+
+def _side(plus, minus):
+    """Node index and sign of a differential port from its two net names (n2ip n2in is node 2i, +1)."""
+    found = [re.fullmatch(r"n([123])([iq])([pn])", name.lower()) for name in (plus, minus)]
+    if not all(found) or found[0].group(1, 2) != found[1].group(1, 2) or found[0].group(3) == found[1].group(3):
+        raise MeasureError(f"{plus} {minus} is not one node's pair of nets")
+    return NODES.index(found[0].group(1) + found[0].group(2)), 1 if found[0].group(3) == "p" else -1
+
+
+def _is_net(name):
+    return re.fullmatch(r"n[123][iq][pn]", name.lower()) is not None
+
+
+def ladder(text, cell="bif_gm_unit", prefix="n"):
+    """The unit cells and the capacitors across nodes of a netlist.
+
+    Returns cells as (input node, sign, output node), where the sign is -1 for crossed wires, and
+    capacitors across a node as (node, value). Nets must be named as in ip/ (n1ip, ..., n3qn).
+    """
+    cells, capacitors = [], []
+    for line in text.splitlines():
+        tokens = line.split()
+        if not tokens or tokens[0][0] in "*.+":
+            continue
+        name = tokens[0].lower()
+        if name.startswith(prefix) and cell in (token.lower() for token in tokens):
+            in_node, in_sign = _side(*tokens[1:3])
+            out_node, out_sign = _side(*tokens[3:5])
+            cells.append((in_node, in_sign * out_sign, out_node))
+        elif name.startswith("c") and len(tokens) >= 4 and all(_is_net(net) for net in tokens[1:3]):
+            node, _ = _side(*tokens[1:3])
+            capacitors.append((node, tokens[3].strip("{}")))
+    return cells, capacitors
+
+
+def model_admittance(cells, capacitors, cell, capacitance, omega):
+    """6 x 6 mixed-mode admittance of the model's cells and MIM capacitors, nodes ordered as NODES."""
+    shift = (1 + 1j * omega * cell["tz"]) / (1 + 1j * omega * cell["tp"])
+    admittance = np.zeros((6, 6), dtype=complex)
+    for in_node, sign, out_node in cells:
+        admittance[out_node, in_node] += sign * cell["g"] * shift
+        admittance[out_node, out_node] += cell["gout"]
+        admittance[in_node, in_node] += 1j * omega * cell["cin"]
+    for node, name in capacitors:
+        if name not in capacitance:
+            raise MeasureError(f"no value for capacitor {name}")
+        admittance[node, node] += 1j * omega * capacitance[name]
+    return admittance
+
+
+def node_admittance(folder, frequency=F_NODE):
+    """The filter's 6 x 6 admittance at one frequency, from the nodes deck's tables."""
+    columns = [f"v{name}_{part}" for name in NODES for part in ("re", "im")]
+    impedance = np.zeros((6, 6), dtype=complex)
+    for column in range(6):
+        table = read_table(Path(folder) / f"nodes_{column + 1}.txt", ["frequency"] + columns)
+        index = np.flatnonzero(np.isclose(table["frequency"], frequency, rtol=1e-6))
+        if index.size != 1:
+            raise MeasureError(f"nodes_{column + 1}.txt has no single point at {frequency:g} Hz")
+        for row, name in enumerate(NODES):
+            # 0.5 A into each side is 0.5 A of mixed-mode current
+            impedance[row, column] = (table[f"v{name}_re"][index[0]] + 1j * table[f"v{name}_im"][index[0]]) / 0.5
+    return np.linalg.inv(impedance)
+
+
+def residuals(measured, modelled, omega):
+    """Each node's capacitance and conductance that the model's cells and capacitors leave out."""
+    rest = np.diag(measured) - np.diag(modelled)
+    return {name: (float(rest[k].imag / omega), float(rest[k].real)) for k, name in enumerate(NODES)}
+
+
+# MIM CAPACITORS
+
+def mim_sizes(text, pattern):
+    """(w, l) of every cap_mim_m3_1 instance whose name matches pattern."""
+    sizes = {}
+    for line in text.splitlines():
+        tokens = line.split()
+        if tokens and re.fullmatch(pattern, tokens[0].lower()) and "sky130_fd_pr__cap_mim_m3_1" in tokens:
+            size = dict(re.findall(r"\b([wl])=(\S+)", line))
+            if set(size) != {"w", "l"}:
+                raise MeasureError(f"{tokens[0]} has no w and l")
+            sizes[tokens[0].lower()] = (float(size["w"]), float(size["l"]))
+    return sizes
+
+
+def check_mim_sizes():
+    """The blocks deck must hold the sizes of the integrating capacitors of the pole sections."""
+    deck = mim_sizes((ROOT / "benches" / "model_blocks.sp").read_text(), r"xmim\d")
+    for number, pole in MIM_SIZES.items():
+        sizes = set(mim_sizes((ROOT / "ip" / f"{pole}.sp").read_text(), r"xcap_[iq]\d[ab]").values())
+        if len(sizes) != 1:
+            raise MeasureError(f"{pole} has integrating capacitors of {len(sizes)} sizes")
+        if deck.get(f"xmim{number}") != sizes.pop():
+            raise MeasureError(f"xmim{number} of benches/model_blocks.sp differs from the capacitors of {pole}")
+
+
+# FIXTURE
+
+def source_network():
+    """The fixture's source resistor and capacitor on each input pin, as written there."""
+    text = (ROOT / "benches" / "fixture.sp").read_text()
+    network = {}
+    for kind in ("r", "c"):
+        for pin in PINS:
+            found = re.findall(rf"^{kind}source_{pin}\s+i{pin}\s+\S+\s+(\S+)", text, re.MULTILINE)
+            if len(found) != 1:
+                raise MeasureError(f"benches/fixture.sp has no single {kind}source_{pin}")
+            network[f"{kind}_{pin}"] = found[0]
+    return network
+
+
+# MODEL DECK
+
+def parameters(cell, blocks, measured):
+    """Every value that the model deck takes, from the gm, blocks and nodes runs."""
+    capacitance = {"c_mim1": float(np.mean([blocks[f"mim{k}_ff"] for k in range(1, 5)])) * 1e-15,
+                   "c_mim2": blocks["mim5_ff"] * 1e-15, "c_mim3": blocks["mim6_ff"] * 1e-15}
+    cells, capacitors = ladder(NETLIST.read_text())
+    omega = 2 * np.pi * F_NODE
+    modelled = model_admittance(cells, capacitors, cell, capacitance, omega)
+    values = {"cell": cell, "capacitance": capacitance,
+              "receiver": {"gin": blocks["receiver_gin_us"] * 1e-6, "cin": blocks["receiver_cin_ff"] * 1e-15,
+                           "alpha": blocks["receiver_alpha"]},
+              "node": {name: {"c": c, "g": g} for name, (c, g) in residuals(measured, modelled, omega).items()}}
+    off = ~np.eye(6, dtype=bool)
+    values["coupling_error_over_g"] = float(np.max(np.abs(measured - modelled)[off]) / cell["g"])
+    return values
+
+
+def model_deck(values, copies, control, osdi=OSDI, title="bitimage-filter Verilog-A model"):
+    """A deck of the model filter. copies maps a prefix to the (magnitude, degrees) of the I and Q
+    input currents; each copy gets the fixture's source network on its pins."""
+    cell, receiver = values["cell"], values["receiver"]
+    network = source_network()
+    lines = [title, f".include {NETLIST}",
+             f".model bif_gm_unit bif_gm_va g={cell['g']:.8e} gout={cell['gout']:.8e} cin={cell['cin']:.8e} "
+             f"tz={cell['tz']:.8e} tp={cell['tp']:.8e}",
+             ".model bif_node_unit bif_node_va",
+             f".model bif_receiver_unit bif_receiver_va gin={receiver['gin']:.8e} cin={receiver['cin']:.8e} "
+             f"alpha={receiver['alpha']:.8e}",
+             f".param g_cm={cell['g']:.8e}"]
+    lines += [f".param {name}={value:.8e}" for name, value in values["capacitance"].items()]
+    for name, node in values["node"].items():
+        lines.append(f".param c_node_{name}={node['c']:.8e} g_node_{name}={node['g']:.8e}")
+    for prefix, (drive_i, drive_q) in copies.items():
+        pins = [f"{prefix}_i{pin}" for pin in PINS]
+        outputs = [f"{prefix}_o{pin}" for pin in PINS]
+        lines += ["", f"x{prefix} {' '.join(pins)} {' '.join(outputs)} bitimage_filter_model"]
+        for pin, node, (magnitude, degrees) in zip(PINS, pins, (drive_i, drive_i, drive_q, drive_q)):
+            degrees += 180 if pin.endswith("n") else 0
+            lines += [f"i{prefix}_{pin} 0 {node} dc 0 ac {magnitude:.8e} {degrees:.6f}",
+                      f"r{prefix}_{pin} {node} 0 {network['r_' + pin]}",
+                      f"c{prefix}_{pin} {node} 0 {network['c_' + pin]}"]
+    lines += ["", ".control"] + [f"pre_osdi {path}" for path in osdi]
+    lines += ["set wr_vecnames", "set wr_singlescale"] + control + [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def output_columns(prefix):
+    """ngspice lines that set the real and imaginary parts of one copy's I and Q outputs."""
+    lines, names = [], []
+    for channel in "iq":
+        difference = f"v({prefix}_o{channel}p) - v({prefix}_o{channel}n)"
+        lines += [f"let {prefix}_{channel}_re = real({difference})", f"let {prefix}_{channel}_im = imag({difference})"]
+        names += [f"{prefix}_{channel}_re", f"{prefix}_{channel}_im"]
+    return lines, names
+
+
+def run_model(folder, name, text, outputs, osdi=OSDI):
+    """Run a model deck, which needs no kit, in folder. Any error line or missing output fails it."""
+    for path in osdi:
+        if not path.is_file():
+            raise MeasureError(f"{path} is missing (make model)")
+    folder = Path(folder)
+    deck, log = folder / f"{name}.sp", folder / f"{name}.log"
+    deck.write_text(text)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                                timeout=SIMULATION_MINUTES * 60)
+    except subprocess.TimeoutExpired:
+        raise MeasureError(f"{name}: ngspice ran over {SIMULATION_MINUTES} minutes")
+    log.write_text(result.stdout + result.stderr)
+    bad = [line for line in (result.stdout + result.stderr).splitlines()
+           if re.search(r"(^|\s)(error|fatal)\b|singular matrix|could not find|unknown|unable to", line, re.I)]
+    if result.returncode != 0 or bad:
+        raise MeasureError(f"{name}: {bad[0].strip() if bad else 'exit code ' + str(result.returncode)} (see {log})")
+    for output in outputs:
+        if not (folder / output).is_file():
+            raise MeasureError(f"{name}: {output} was not written, see {log}")
+    return log
+
+
+def model_response(folder, values, name="model", osdi=OSDI):
+    """Signal and image responses of the model, as the ac bench drives the transistors."""
+    control = [SWEEP]
+    columns = []
+    for prefix in ("signal", "image"):
+        lines, names = output_columns(prefix)
+        control += lines
+        columns += names
+    control.append(f"wrdata {name}_ac.txt {' '.join(columns)}")
+    copies = {"signal": ((1e-6, 0.0), (1e-6, -90.0)), "image": ((1e-6, 180.0), (1e-6, -90.0))}
+    run_model(folder, name, model_deck(values, copies, control, osdi), [f"{name}_ac.txt"], osdi)
+    table = read_table(Path(folder) / f"{name}_ac.txt", ["frequency"] + columns)
+    return table["frequency"], {f"{prefix}_{channel}": complex_column(table, f"{prefix}_{channel}_re",
+                                                                      f"{prefix}_{channel}_im")
+                                for prefix in ("signal", "image") for channel in "iq"}
+
+
+# FIGURES
+
+def response_figures(freq, outputs):
+    """Peak (Hz, dBohm) of each output's transimpedance, and image rejection, from 1 uA responses."""
+    found = {}
+    for channel in "iq":
+        found[f"fc_{channel}"], found[f"peak_{channel}"] = peak(freq, np.abs(outputs[f"signal_{channel}"]) / 1e-6)
+    arguments = [outputs[name] for name in ("signal_i", "image_i", "signal_q", "image_q")]
+    found["irr_min"] = irr_min(freq, *arguments)
+    found["irr_2m"] = irr_at(freq, *arguments)
+    return found
+
+
+def agreement(model, transistors):
+    """fc_err_pct and gain_err_db: the model against the transistors, the worse of the I and Q outputs.
+
+    Each argument maps fc_i, fc_q (Hz) and peak_i, peak_q (dB) to values.
+    """
+    for found in (model, transistors):
+        missing = [key for key in ("fc_i", "fc_q", "peak_i", "peak_q") if key not in found]
+        if missing:
+            raise MeasureError(f"no {', '.join(missing)} to compare")
+    fc_error, gain_error = [], []
+    for channel in "iq":
+        fc_model, fc_transistors = model[f"fc_{channel}"], transistors[f"fc_{channel}"]
+        if not fc_transistors > 0 or not fc_model > 0:
+            raise MeasureError("a centre frequency is not positive")
+        fc_error.append(100 * abs(fc_model / fc_transistors - 1))
+        gain_error.append(abs(model[f"peak_{channel}"] - transistors[f"peak_{channel}"]))
+    values = fc_error + gain_error
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("an agreement figure is not finite")
+    return max(fc_error), max(gain_error)
+
+
+def transistor_response(corner, code, reference):
+    simulate(corner, "ac", deck_text(corner, "ac", {"code": code}), ["ac_signal.txt", "ac_image.txt"])
+    names = ["frequency", "i_re", "i_im", "q_re", "q_im"]
+    signal = read_table(corner.folder / "ac_signal.txt", names)
+    image = read_table(corner.folder / "ac_image.txt", names)
+    if not np.array_equal(signal["frequency"], image["frequency"]):
+        raise MeasureError("signal and image sweeps differ in frequency")
+    same_state(reference, signal)
+    outputs = {f"{prefix}_{channel}": complex_column(table, f"{channel}_re", f"{channel}_im")
+               for prefix, table in (("signal", signal), ("image", image)) for channel in "iq"}
+    return signal["frequency"], outputs
+
+
+def block_values(corner, code):
+    """Figures of the gm, blocks and nodes decks at one code, in the corner's folder."""
+    check_mim_sizes()
+    log = simulate(corner, "gm", deck_text(corner, "gm", {"code": code}), [])
+    cell = cell_parameters(figures(log.read_text(), GM_FIGURES))
+    imix = re.findall(r"^\.param\s+imix\s*=\s*(\S+)", (ROOT / "benches" / "fixture.sp").read_text(), re.MULTILINE)
+    if len(imix) != 1:
+        raise MeasureError("benches/fixture.sp has no single .param imix")
+    log = simulate(corner, "model_blocks", deck_text(corner, "model_blocks", {"code": code, "imix": imix[0]}), [])
+    blocks = figures(log.read_text(), BLOCK_FIGURES)
+    outputs = [f"nodes_{number}.txt" for number in range(1, 7)]
+    simulate(corner, "nodes", deck_text(corner, "nodes", {"code": code}), outputs)
+    return parameters(cell, blocks, node_admittance(corner.folder))
+
+
+def report_parameters(values):
+    cell = values["cell"]
+    report("g_us", cell["g"] * 1e6)
+    report("gout_ns", cell["gout"] * 1e9)
+    report("cin_ff", cell["cin"] * 1e15)
+    report("tz_ps", cell["tz"] * 1e12)
+    report("tp_ps", cell["tp"] * 1e12)
+    report("receiver_gin_us", values["receiver"]["gin"] * 1e6)
+    report("receiver_cin_ff", values["receiver"]["cin"] * 1e15)
+    report("receiver_alpha", values["receiver"]["alpha"])
+    for name, value in values["capacitance"].items():
+        report(f"{name}_ff", value * 1e15)
+    for name, node in values["node"].items():
+        report(f"c_node_{name}_ff", node["c"] * 1e15)
+        report(f"g_node_{name}_over_g", node["g"] / cell["g"])
+    report("coupling_error_over_g", values["coupling_error_over_g"])
+
+
+# BENCH
+
+def bench_model(corner):
+    """The model against the transistors at this corner, every parameter from this run's own decks."""
+    code, reference = trim(corner)
+    values = block_values(corner, code)
+    values["code"] = code
+    (corner.folder / "model_parameters.json").write_text(json.dumps(values, indent=1) + "\n")
+    report("trim_code", code)
+    report_parameters(values)
+
+    freq, outputs = transistor_response(corner, code, reference)
+    transistors = response_figures(freq, outputs)
+    model_freq, model_outputs = model_response(corner.folder, values)
+    model = response_figures(model_freq, model_outputs)
+    for name, found in (("transistor", transistors), ("model", model)):
+        for channel in "iq":
+            report(f"fc_{channel}_{name}_mhz", found[f"fc_{channel}"] / 1e6)
+            report(f"zt_peak_{channel}_{name}_dbohm", found[f"peak_{channel}"])
+        report(f"irr_min_{name}_db", found["irr_min"])
+        report(f"irr_2m_{name}_db", found["irr_2m"])
+    fc_error, gain_error = agreement(model, transistors)
+    report("fc_err_pct", fc_error)
+    report("gain_err_db", gain_error)
+
+
+# SWEEPS
+
+def bench_sweeps(corner):
+    """The model at every trim code of this corner, each code with its own block decks."""
+    trimmed, _ = trim(corner)
+    report("trim_code", trimmed)
+    summary = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "trim_code": trimmed, "codes": {}}
+    failed = []
+    for code in CODES:
+        values = block_values(corner, code)
+        freq, outputs = model_response(corner.folder, values, name=f"sweep_{code}")
+        summary["codes"][code] = values
+        try:
+            found = response_figures(freq, outputs)
+        except MeasureError as error:
+            print(f"note: code {code}: {error}", flush=True)
+            failed.append(code)
+            continue
+        report(f"fc_code{code}_mhz", found["fc_i"] / 1e6)
+        report(f"zt_peak_code{code}_dbohm", found["peak_i"])
+        report(f"irr_min_code{code}_db", found["irr_min"])
+    (corner.folder / "sweep_parameters.json").write_text(json.dumps(summary, indent=1) + "\n")
+    if failed:
+        raise MeasureError(f"no figures at code {', '.join(map(str, failed))}")
+
+
+# MISMATCH
+
+def within_sigma(rows):
+    """Relative sigma of copies of one block about the mean of their own sample, pooled over samples.
+
+    rows holds a row for each sample and a column for each copy. Taking out each sample's mean removes
+    the draws that every copy shares (the bias, the global process).
+    """
+    try:
+        array = np.array(rows, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"samples are not all numbers ({error})") from error
+    if array.ndim != 2 or array.shape[0] < 1 or array.shape[1] < 2:
+        raise MeasureError("need at least one sample of at least two copies")
+    if not np.all(np.isfinite(array)) or np.any(array <= 0):
+        raise MeasureError("samples must be finite and positive")
+    relative = array / array.mean(axis=1, keepdims=True) - 1
+    return float(np.sqrt(np.sum(relative ** 2) / (array.shape[0] * (array.shape[1] - 1))))
+
+
+def distribution(values, thresholds=(30, 36, 40)):
+    """Mean, sigma, worst (least) and the share at or above each threshold of image rejections in dB."""
+    least = worst(values, "min")
+    array = np.array(list(values), dtype=float)
+    if array.size < 2:
+        raise MeasureError("a distribution needs at least two samples")
+    return {"mean": float(array.mean()), "sigma": float(array.std(ddof=1)), "worst": least,
+            "share": {limit: float(np.mean(array >= limit)) for limit in thresholds}}
+
+
+def quadrature_irr(gain_error, phase_deg):
+    """Image rejection (dB) of a quadrature pair with a gain error and a phase error alone, exactly."""
+    m, sigma = 1 + gain_error, np.radians(phase_deg)
+    if not np.isfinite(m) or not np.isfinite(sigma) or m <= 0 or (gain_error == 0 and phase_deg == 0):
+        raise MeasureError("an I/Q error must be finite, with some gain or phase error")
+    return float(10 * np.log10((m * m + 2 * m * np.cos(sigma) + 1) / (m * m - 2 * m * np.cos(sigma) + 1)))
+
+
+def matching_estimate(gain_error, phase_deg):
+    """20 log(2/e), e being the combined gain and phase error."""
+    error = float(np.hypot(gain_error, np.radians(phase_deg)))
+    if not np.isfinite(error) or error <= 0:
+        raise MeasureError("an I/Q error must be finite, with some gain or phase error")
+    return float(20 * np.log10(2 / error))
+
+
+def instances(text):
+    """ngspice paths (below the filter's own instance) of every unit cell and MIM capacitor of the model,
+    as (path, capacitance parameter), None for a cell."""
+    bodies, current = {}, None
+    for line in text.splitlines():
+        tokens = line.split()
+        if not tokens:
+            continue
+        if tokens[0].lower() == ".subckt":
+            current = tokens[1].lower()
+            bodies[current] = []
+        elif tokens[0].lower() == ".ends":
+            current = None
+        elif current is not None and tokens[0][0] not in "*+":
+            bodies[current].append(tokens)
+    found = []
+    for tokens in bodies.get("bitimage_filter_model", []):
+        if tokens[0].lower().startswith("x"):
+            for inner in bodies.get(tokens[-1].lower(), []):
+                name = inner[0].lower()
+                if name.startswith("n") and "bif_gm_unit" in inner:
+                    found.append((f"{tokens[0].lower()}.{name}", None))
+                elif name.startswith("c"):
+                    found.append((f"{tokens[0].lower()}.{name}", inner[3].strip("{}")))
+    if not found:
+        raise MeasureError("the model netlist has no cells")
+    return found
+
+
+def mismatch_control(values, sigma_g, sigma_c1, numbers, rng, copies):
+    """ngspice lines that draw every cell and capacitor of each copy for the given sample numbers and write
+    each sample's sweep of 1.5 to 2.5 MHz to mc_NNNN.txt. The copies of one sample share their draws."""
+    paths = instances(NETLIST.read_text())
+    capacitance = values["capacitance"]
+    lines, columns = [], []
+    for prefix in copies:
+        more, names = output_columns(prefix)
+        lines += more
+        columns += names
+    control = []
+    for number in numbers:
+        for path, size in paths:
+            if size is None:
+                value = values["cell"]["g"] * (1 + sigma_g * rng.standard_normal())
+                control += [f"alter @n.x{prefix}.{path}[g] = {value:.10e}" for prefix in copies]
+            else:
+                # Pelgrom: the relative sigma goes as one over the root of the area, so of the capacitance
+                sigma = sigma_c1 * np.sqrt(capacitance["c_mim1"] / capacitance[size])
+                value = capacitance[size] * (1 + sigma * rng.standard_normal())
+                control += [f"alter c.x{prefix}.{path} = {value:.10e}" for prefix in copies]
+        control += ["ac lin 101 1.5meg 2.5meg"] + lines
+        control += [f"wrdata mc_{number:04d}.txt {' '.join(columns)}", "destroy all"]
+    return control
+
+
+def mismatch_response(folder, number):
+    """Image rejection at 2 MHz and least over 1.5 to 2.5 MHz of one sample's table."""
+    columns = [f"{prefix}_{channel}_{part}" for prefix in ("signal", "image") for channel in "iq"
+               for part in ("re", "im")]
+    table = read_table(Path(folder) / f"mc_{number:04d}.txt", ["frequency"] + columns)
+    outputs = [complex_column(table, f"{name}_re", f"{name}_im")
+               for name in ("signal_i", "image_i", "signal_q", "image_q")]
+    return irr_at(table["frequency"], *outputs), irr_min(table["frequency"], *outputs)
+
+
+def iq_error_response(folder, values, errors):
+    """Image rejection at 2 MHz and over the channel of the nominal model with an I/Q gain error and
+    phase error (degrees, Q lagging more) in the input currents, for each (gain, phase) of errors."""
+    copies, names = {}, []
+    for number, (gain, phase) in enumerate(errors):
+        copies[f"s{number}"] = ((1e-6, 0.0), (1e-6 * (1 + gain), -90.0 - phase))
+        copies[f"m{number}"] = ((1e-6, 180.0), (1e-6 * (1 + gain), -90.0 - phase))
+    control = ["ac lin 201 1.5meg 2.5meg"]
+    for prefix in copies:
+        lines, more = output_columns(prefix)
+        control += lines
+        names += more
+    control.append(f"wrdata iq_error.txt {' '.join(names)}")
+    run_model(folder, "iq_error", model_deck(values, copies, control), ["iq_error.txt"])
+    table = read_table(Path(folder) / "iq_error.txt", ["frequency"] + names)
+    found = []
+    for number in range(len(errors)):
+        outputs = [complex_column(table, f"{prefix}{number}_{channel}_re", f"{prefix}{number}_{channel}_im")
+                   for prefix, channel in (("s", "i"), ("m", "i"), ("s", "q"), ("m", "q"))]
+        found.append((irr_at(table["frequency"], *outputs), irr_min(table["frequency"], *outputs)))
+    return found
+
+
+COMMANDS = {"model": bench_model, "sweeps": bench_sweeps}
+
+
+def main(argv):
+    if len(argv) > 2 or (len(argv) == 2 and argv[1] not in COMMANDS):
+        print(f"usage: python3 -m meas.model [{'|'.join(COMMANDS)}]", file=sys.stderr)
+        return 2
+    try:
+        COMMANDS[argv[1] if len(argv) == 2 else "model"](Corner())
+    except (MeasureError, OSError, np.linalg.LinAlgError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -25,20 +25,30 @@ From `signoff run signoff/bitimage_filter.toml` on this revision (the run that C
 | Peak transimpedance (main_gain) | 94 to 106 dBohm | 99.6 | 96.3 | 101.5 |
 | IM3, two 100 mV tones at 1.95 and 2.05 MHz (im3) | at most -35 dBc | -37.9 | -25.1 (open) | |
 | Supply current, 1.8 V, 27 C, code 7 (idd) | at most 450 uA | 349 | | |
-| Image rejection from a power-up transient (main_tt) | at least 30 dB | 53.2 | | |
+| Image rejection from a power-up transient, trim register in the run (main_tt) | at least 30 dB | 53.2 | | |
 | Worst CMFB phase margin of six loops (cmfb_pm) | at least 45 deg | 70.9 | 85.9 | 61.1 |
 | Bias current after a fast and a slow ramp (startup) | at least 1 uA | 4.51 | 3.10 | 6.44 |
+| Verilog-A model against the transistors, centre frequency (model_fc) | at most 3 % | 0.14 | 0.21 | 1.57 |
+| Verilog-A model against the transistors, passband gain (model_gain) | at most 0.5 dB | 0.045 | 0.035 | 0.14 |
+| Trim register testbench, failed checks (logic_bench) | 0 | 0 | | |
+| Trim register, unknown outputs after reset (logic_reset) | 0 | 0 | | |
+| Trim register routed on sky130hd, worst slack at slow and fast (flow_slack) | at least 0 ns | 0.141 | | |
+| Trim register, routing violations (flow_violations) | 0 | 0 | | |
 | Input-referred noise at 2 MHz, one input pair (noise_stretch, stretch) | at most 5 pA/rtHz | 6.49 | 7.00 | 6.26 |
 | Trim code picked | | 8 | 14 | 2 |
 | Peak less the middle of the -3 dB band | | -34 kHz | -40 kHz | -13 kHz |
 
 `signoff run signoff/bif_pole1.toml` judges the drawn core alone: zero DRC errors in KLayout's kit deck and in Magic's full rules, an LVS match (176 devices, 17 ports), and irr_band on the extracted core in the full circuit at tt, slow and fast (doc/layout_pole1.md). It ends in SIGNOFF PASS.
 
-IM3 at slow misses its row after three recorded attempts (doc/headroom.md), and the rows on the Verilog-A model and the trim register are not built yet. They are listed in signoff/pending, so the run of signoff/bitimage_filter.toml ends in SIGNOFF OPEN. Only a final line of SIGNOFF PASS is signed off.
+The model rows compare the Verilog-A model (model/, doc/model.md), with its parameters from block runs at the same corner and code, against the extracted filter. The logic rows come from Icarus (rtl/tb/) and from the stock OpenROAD flow (flow/), which have no corners. The trim register runs in Icarus through ngspice's d_cosim in the power-up transient of main_tt, resets to code 7 and is written with the trimmed code during the supply ramp.
+
+Four planted faults ([[fault]] entries, tests/faults/) show that the sign-off catches a slip in the bias start-up (row startup), in a coupling cell (row model_gain), in the layout of pole 1 (LVS) and in the trim register (row logic_bench).
+
+IM3 at slow misses its row after three recorded attempts (doc/headroom.md). It is listed in signoff/pending, so the run of signoff/bitimage_filter.toml ends in SIGNOFF OPEN. Only a final line of SIGNOFF PASS is signed off.
 
 The crossings of the specification's ranges are recorded in doc/crossings.md (`make crossings`, outside CI). Every row that those runs measure is met at all six crossings but one: at ff, 1.62 V, 105 C with R and C high the trim reaches its last code and the peak transimpedance is 92.3 dBohm against 94 dBohm. That case is listed in signoff/pending.
 
-The datasheet is doc/datasheet.md, with its curves doc/response.png and doc/trim.png and the layout doc/layout_pole1.png.
+The datasheet is doc/datasheet.md, with its curves doc/response.png, doc/rejection.png, doc/trim.png, doc/model_sweeps.png and doc/model_mismatch.png and the layout doc/layout_pole1.png.
 
 ## Use
 
@@ -47,9 +57,9 @@ Two commands on a machine with the tools below:
     make run      # the filter at typical: the benches that have rows, side by side at tt, then a table
     make test     # the measurement code's tests, then the whole sign-off of every configuration (what CI runs)
 
-Both install the Python packages of requirements.txt first and draw pole 1 (`make layout`). `make run` took 6 minutes with three benches at a time (`RUN_JOBS=3`). `.ci/run` calls `make test`, which took 26 minutes on 8 cores from a clean clone with an empty HOME and 109 minutes of CPU time. On a machine of 2 cores it needs about 60 minutes, within CI's 120 minutes.
+Both install the Python packages of requirements.txt first, draw pole 1 (`make layout`), compile the Verilog-A model (`make model`) and the trim register for ngspice (`make rtl`). `make run` took 6 minutes with three benches at a time (`RUN_JOBS=3`). `.ci/run` calls `make test`, which took 26 minutes on 8 cores from a clean clone with an empty HOME and 109 minutes of CPU time. On a machine of 2 cores it needs about 60 minutes, within CI's 120 minutes.
 
-Other targets, outside CI: `make crossings` (doc/crossings.md), `make im3-mismatch` (IM3 at slow with 10 mismatch samples, doc/im3_mismatch.md), `make mixer-current` (the ac bench at tt with the mixer current 20% low and high), `make mismatch-doc` (doc/mismatch.md from the last sign-off run), `make plots`, `make layout-png`, and single benches as `make ac`, `make gm` and so on.
+Other targets, outside CI: `make crossings` (doc/crossings.md), `make im3-mismatch` (IM3 at slow with 10 mismatch samples, doc/im3_mismatch.md), `make mixer-current` (the ac bench at tt with the mixer current 20% low and high), `make mismatch-doc` (doc/mismatch.md from the last sign-off run), `make model-sweeps` (doc/model_sweeps.md), `make model-mismatch` (1000 model samples, doc/model_mismatch.md), `make plots`, `make layout-png`, `make flow` and `make rtl-test` (the trim register's flow and testbenches alone), and single benches as `make ac`, `make gm` and so on.
 
 ## Tools
 
@@ -58,6 +68,9 @@ Other targets, outside CI: `make crossings` (doc/crossings.md), `make im3-mismat
 | ngspice 45 | every simulation |
 | signoff | the project's sign-off command (`signoff help`), installed on the machine image. It runs the benches at tt, slow and fast, the 30-sample mismatch run, DRC, LVS and extraction of the drawn core, and holds each figure to the specification |
 | KLayout (the klayout Python module), Magic, netgen | drawing pole 1 (layout/bif_pole1.py) and, through signoff, its DRC, LVS and extraction |
+| OpenVAF | compiling the Verilog-A model (model/) for ngspice |
+| Icarus Verilog 13 | the trim register's testbench and reset test, and the register in the power-up run through ngspice's d_cosim |
+| OpenROAD-flow-scripts ($FLOW_HOME) with OpenROAD and Yosys | the trim register through the stock sky130hd flow (flow/run.sh) |
 | Python 3 with numpy, pytest, matplotlib | the measurement code in meas/, its tests, the plots |
 
 sky130A is expected under $PDK_ROOT. The layout script runs on $PYTHON_EXE where it is set, and on python3 with the klayout module of requirements.txt otherwise.
@@ -70,7 +83,10 @@ sky130A is expected under $PDK_ROOT. The layout script runs on $PYTHON_EXE where
 | layout/ | The klayout.db script that draws pole 1, the join of its schematic for LVS, and the PNG render |
 | benches/ | Plain ngspice decks, with the shared mixer and load fixture |
 | meas/ | The drivers that run the decks (bench.py) and the code that turns their tables into figures |
-| tests/ | pytest tests of meas/, with their own inputs in tests/cases/ |
+| model/ | The Verilog-A model of the unit cell, the integrating node and the receiver, and the model filter's netlist |
+| rtl/ | The trim register bif_trim, its testbench and reset test (rtl/tb/) and their runner |
+| flow/ | The trim register's OpenROAD flow: configuration, constraints, the script and its timing step |
+| tests/ | pytest tests of meas/, with their own inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | The configurations of the filter and of the drawn core, the locked limits and the pending list |
 | crossings/ | The configuration of the crossing runs and the script that records them |
 | doc/ | The datasheet, design notes, the design review, the headroom budget, the records of the runs outside CI and one note for each design failure |
