@@ -2,17 +2,11 @@ bitimage-filter blocks of the Verilog-A model
 .param code=7
 .param imix=20u
 
-* SUPPLY AND TRIM
+.include $ROOT/benches/trim_code.sp
+
+* SUPPLY
 vsupply vdd 0 {vdd}
 vground vss 0 0
-.param bit0 = {code - 2*floor(code/2)}
-.param bit1 = {floor(code/2) - 2*floor(code/4)}
-.param bit2 = {floor(code/4) - 2*floor(code/8)}
-.param bit3 = {floor(code/8)}
-vtrim0 trim0 0 {vdd*bit0}
-vtrim1 trim1 0 {vdd*bit1}
-vtrim2 trim2 0 {vdd*bit2}
-vtrim3 trim3 0 {vdd*bit3}
 
 * BIAS
 xbias trim3 trim2 trim1 trim0 vbp vbn vnw vcm vgc vdd vss bif_bias
