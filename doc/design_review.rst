@@ -201,25 +201,26 @@ catches them. Each has its test or run, and a figure from another run than the s
        beta multiplier in its zero-current state.
      - fatal
      - tests/faults/startup_sense_gate.patch, applied to a copy by the sign-off.
-     - [[fault]] startup_sense_gate, caught by row startup (iref 1.7e-11, 6.9e-17 and 1.4e-7 uA at tt,
-       slow and fast).
+     - [[fault]] startup_sense_gate, caught by row startup (iref 6.9e-17 to 1.4e-7 uA over tt, slow and
+       fast, fault check of the sign-off run).
    * - 23
      - Planted: one I-to-Q coupling cell of pole 3 with its inputs not crossed, so it couples with the
        wrong sign.
      - serious
      - tests/faults/pole3_coupling_uncrossed.patch.
-     - [[fault]] pole3_coupling_uncrossed, caught by row model_gain (2.71 dB at tt, 2.58 dB at slow); the
-       model keeps the ladder of the plan.
+     - [[fault]] pole3_coupling_uncrossed, caught by row model_gain (2.58 to 3.09 dB over tt, slow and
+       fast, fault check of the sign-off run); the model keeps the ladder of the plan.
    * - 24
      - Planted: the bottom-plate lane of two C1 halves run to their top-plate trunk in the layout script,
        which stays DRC clean and removes half of C1.
      - fatal
      - tests/faults/pole1_c1_lane.patch.
-     - [[fault]] c1_lane in signoff/bif_pole1.toml, caught by LVS (6 MIM capacitors in the layout against
-       8).
+     - [[fault]] c1_lane in signoff/bif_pole1.toml, caught by LVS in the fault check of the sign-off run
+       (6 MIM capacitors in the layout against 8, from `signoff run signoff/bif_pole1.toml --only lvs` on
+       a patched copy).
    * - 25
      - Planted: the trim register resets to code 8 instead of the typical code 7.
      - serious
      - tests/faults/trim_reset_code.patch.
-     - [[fault]] trim_reset_code, caught by row logic_bench (206 failed checks); the tran bench also
-       reads the reset code from the pins.
+     - [[fault]] trim_reset_code, caught by row logic_bench (206 failed checks, fault check of the sign-off
+       run); the tran bench also reads the reset code from the pins.
