@@ -216,8 +216,7 @@ catches them. Each has its test or run, and a figure from another run than the s
      - fatal
      - tests/faults/pole1_c1_lane.patch.
      - [[fault]] c1_lane in signoff/bif_pole1.toml, caught by LVS in the fault check of the sign-off run
-       (6 MIM capacitors in the layout against 8, from `signoff run signoff/bif_pole1.toml --only lvs` on
-       a patched copy).
+       (6 MIM capacitors in the layout against 8).
    * - 25
      - Planted: the trim register resets to code 8 instead of the typical code 7.
      - serious

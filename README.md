@@ -57,7 +57,7 @@ Two commands on a machine with the tools below:
     make run      # the filter at typical: the benches that have rows, side by side at tt, then a table
     make test     # the measurement code's tests, then the whole sign-off of every configuration (what CI runs)
 
-Both install the Python packages of requirements.txt first, draw pole 1 (`make layout`), compile the Verilog-A model (`make model`) and the trim register for ngspice (`make rtl`). `make run` took 6 minutes with three benches at a time (`RUN_JOBS=3`). `.ci/run` calls `make test`, which took 21 minutes on 8 cores from a clean clone of revision 84281b7 with an empty HOME, and 100 minutes of CPU time (the model bench, the trim register's flow and the four planted faults included). On a machine of 2 cores it needs about 55 minutes, within CI's 120 minutes.
+Both install the Python packages of requirements.txt first, draw pole 1 (`make layout`), compile the Verilog-A model (`make model`) and the trim register for ngspice (`make rtl`). `make run` took 6 minutes with three benches at a time (`RUN_JOBS=3`). `.ci/run` calls `make test`, which took 23 minutes on 8 cores from a clean clone of revision 5821894 with an empty HOME, and 110 minutes of CPU time (the model bench, the trim register's flow and the four planted faults included). On a machine of 2 cores it needs about 60 minutes, within CI's 120 minutes.
 
 Other targets, outside CI: `make crossings` (doc/crossings.md), `make im3-mismatch` (IM3 at slow with 10 mismatch samples, doc/im3_mismatch.md), `make mixer-current` (the ac bench at tt with the mixer current 20% low and high), `make mismatch-doc` (doc/mismatch.md from the last sign-off run), `make model-sweeps` (doc/model_sweeps.md), `make model-mismatch` (1000 model samples, doc/model_mismatch.md), `make plots`, `make layout-png`, `make flow` and `make rtl-test` (the trim register's flow and testbenches alone), and single benches as `make ac`, `make gm` and so on.
 
