@@ -34,7 +34,7 @@ $(BENCHES): layout model rtl
 # Crossings of the specification's ranges, outside CI, at most 3 ngspice runs at once. Every run is
 # recorded in doc/crossings.md, failures too, and any failure fails the target once the file is written.
 CROSSINGS := crossings/crossings.toml
-CROSSING_CORNERS := ss_cold_rc_low,ff_hot_rc_high,ff_hot_rc_low,ss_cold_high_vdd_rc_high,tt_rc_high,tt_rc_low
+CROSSING_CORNERS := ss_cold_rc_low,ff_hot_rc_high,ff_hot_rc_low,ss_cold_high_vdd_rc_high,sf_cold_rc_high,fs_cold_rc_high,sf_hot_rc_high,fs_hot_rc_high,tt_rc_high,tt_rc_low
 
 crossings: deps layout
 	mkdir -p build/crossings

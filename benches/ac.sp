@@ -36,6 +36,12 @@ let offset = ((v(oqp) + v(oqn))/2 - v(xdut.vcm))*1000
 echo "cm_offset_n3q_mv = $&offset"
 let pin = v(iip)
 echo "pin_v = $&pin"
+
+* WELL CURRENT
+* The forward-biased source junctions of the input and triode devices return their current to vss through
+* the lower half of the well divider, in uA.
+let well = (@r.xdut.xbias.xwell_lower.rbody[i] - @r.xdut.xbias.xwell_upper.rbody[i])*1e6
+echo "well_ua = $&well"
 ac lin 701 0.5meg 4meg
 let i_re = real(v(oip) - v(oin))
 let i_im = imag(v(oip) - v(oin))

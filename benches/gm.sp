@@ -10,7 +10,7 @@ vground vss 0 0
 vcell vdd vddc 0
 
 * BIAS
-xbias trim3 trim2 trim1 trim0 vbp vbn vnw vcm vgc vdd vss bif_bias
+xbias trim3 trim2 trim1 trim0 vbp vnw vcm vgc vdd vss bif_bias
 
 * LOAD REFERENCE
 * A second cell with its own CMFB amplifier sets vcmfb where its loads carry IB with their drains at vcm,
@@ -118,12 +118,14 @@ let bmax = (b1+b2+abs(b1-b2))/2
 let im3 = 20*log10(bmax/((a1+a2)/2))
 echo "im3_dbc = $&im3"
 
-* VDS - VDSAT MARGINS
+* VDS - VDSAT MARGINS AND OUTPUT CONDUCTANCE
 * Inputs and outputs move together to the node's swing limits; the well stays where the bias holds it.
 set msrc = 10
 set minp = 10
 set mload = 10
 set mtri = 10
+set gsrc = 0
+set gload = 0
 foreach din 0.1 -0.1
   foreach dout 0.1 -0.1
     alter vshift_in dc = $din
@@ -154,6 +156,19 @@ foreach din 0.1 -0.1
     let m = (m + tp - abs(m - tp))/2
     let m = (m + tn - abs(m - tn))/2
     set mtri = $&m
+    let gsp = @m.xdut.xsource_p.msky130_fd_pr__pfet_01v8[gds]*1e6
+    let gsn = @m.xdut.xsource_n.msky130_fd_pr__pfet_01v8[gds]*1e6
+    let glp = @m.xdut.xload_p.msky130_fd_pr__nfet_01v8[gds]*1e6
+    let gln = @m.xdut.xload_n.msky130_fd_pr__nfet_01v8[gds]*1e6
+    echo "gds table (uS): in $din out $dout source $&gsp $&gsn load $&glp $&gln"
+    let m = $gsrc
+    let m = (m + gsp + abs(m - gsp))/2
+    let m = (m + gsn + abs(m - gsn))/2
+    set gsrc = $&m
+    let m = $gload
+    let m = (m + glp + abs(m - glp))/2
+    let m = (m + gln + abs(m - gln))/2
+    set gload = $&m
   end
 end
 let m = $msrc*1000
@@ -164,5 +179,9 @@ let m = $mload*1000
 echo "vds_margin_mv_load = $&m"
 let m = $mtri*1000
 echo "triode_overdrive_mv = $&m"
+let m = $gsrc
+echo "gds_max_us_source = $&m"
+let m = $gload
+echo "gds_max_us_load = $&m"
 .endc
 .end

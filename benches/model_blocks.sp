@@ -9,7 +9,7 @@ vsupply vdd 0 {vdd}
 vground vss 0 0
 
 * BIAS
-xbias trim3 trim2 trim1 trim0 vbp vbn vnw vcm vgc vdd vss bif_bias
+xbias trim3 trim2 trim1 trim0 vbp vnw vcm vgc vdd vss bif_bias
 
 * LOAD REFERENCE
 * As in the gm bench, a cell held at vcm by its own CMFB amplifier sets vcmfb.
@@ -44,7 +44,7 @@ von4 outn4 cmc 0
 * voltage gives the receiver's own input admittance. Its outputs are held at vcm.
 ipin_p 0 iip dc {imix} ac 1u
 ipin_n 0 iin dc {imix} ac 1u 180
-xreceiver iip iin routp routn vgc vbn vcmfb vdd vss bif_receiver
+xreceiver iip iin routp routn vgc vcmfb vdd vss bif_receiver
 vrp routp cmc 0
 vrn routn cmc 0
 
@@ -56,12 +56,12 @@ vmim3 m3 0 dc 0 ac 1
 vmim4 m4 0 dc 0 ac 1
 vmim5 m5 0 dc 0 ac 1
 vmim6 m6 0 dc 0 ac 1
-xmim1 m1 0 sky130_fd_pr__cap_mim_m3_1 w=10.09 l=10.09
-xmim2 m2 0 sky130_fd_pr__cap_mim_m3_1 w=10.09 l=10.09
-xmim3 m3 0 sky130_fd_pr__cap_mim_m3_1 w=10.09 l=10.09
-xmim4 m4 0 sky130_fd_pr__cap_mim_m3_1 w=10.09 l=10.09
-xmim5 m5 0 sky130_fd_pr__cap_mim_m3_1 w=21.97 l=21.97
-xmim6 m6 0 sky130_fd_pr__cap_mim_m3_1 w=12.37 l=12.37
+xmim1 m1 0 sky130_fd_pr__cap_mim_m3_1 w=4.43 l=4.43
+xmim2 m2 0 sky130_fd_pr__cap_mim_m3_1 w=4.43 l=4.43
+xmim3 m3 0 sky130_fd_pr__cap_mim_m3_1 w=4.43 l=4.43
+xmim4 m4 0 sky130_fd_pr__cap_mim_m3_1 w=4.43 l=4.43
+xmim5 m5 0 sky130_fd_pr__cap_mim_m3_1 w=21.18 l=21.18
+xmim6 m6 0 sky130_fd_pr__cap_mim_m3_1 w=11.42 l=11.42
 
 .control
 set units=radians

@@ -1,4 +1,4 @@
-.subckt bif_bias trim3 trim2 trim1 trim0 vbp vbn vnw vcm vgc vdd vss
+.subckt bif_bias trim3 trim2 trim1 trim0 vbp vnw vcm vgc vdd vss
 
 * BETA-MULTIPLIER CORE
 * The pfet pair runs at the input pair's current density and length, so the cell's g follows 1/R.
@@ -61,24 +61,19 @@ xdac0_invert_p trim0_b trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.
 xdac0_invert_n trim0_b trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * CELL BIAS LINES
-* Copies of the cell's load and current source, each carrying IB.
-xload_diode nl nl vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 nf=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xload_sink vbp nl vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 nf=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xsource_diode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-
-* RECEIVER BIAS
-* A copy of the cell's load carrying I0, which does not follow the trim code as the mixer's current
-* does not.
-xfold_source vbn gp vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=1.75 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xfold_diode vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 nf=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* Copies of the cell's load and current source, each carrying IB. The diode is 1.52 times as wide as the
+* others, which sets the DAC's base so that tt trims near code 7 with the wider cell.
+xload_diode nl nl vss vss sky130_fd_pr__nfet_01v8 w=97 l=8 nf=6 ad=28.13 as=28.13 pd=194.6 ps=194.6
+xload_sink vbp nl vss vss sky130_fd_pr__nfet_01v8 w=64 l=8 nf=4 ad=18.56 as=18.56 pd=128.6 ps=128.6
+xsource_diode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * HEADROOM REPLICA
 * One cell side at rest, with the input's gate and drain both at vcm. The resistors across the
 * source and the load share out what is left of the supply, so vcm sits midway between the two
 * saturation edges. The bottom one is 10% shorter because the source's VDSAT exceeds the load's.
-xreplica_source rs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xreplica_input vcm vcm rs vnw sky130_fd_pr__pfet_01v8 w=4.2 l=1.85 ad=1.218 as=1.218 pd=9.18 ps=9.18
-xreplica_load vcm nl vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 nf=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xreplica_source rs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xreplica_input vcm vcm rs vnw sky130_fd_pr__pfet_01v8 w=7.14 l=1.85 ad=2.071 as=2.071 pd=14.86 ps=14.86
+xreplica_load vcm nl vss vss sky130_fd_pr__nfet_01v8 w=64 l=8 nf=4 ad=18.56 as=18.56 pd=128.6 ps=128.6
 xreplica_top vdd rs vss sky130_fd_pr__res_high_po w=0.35 l=161
 xreplica_bottom vcm vss vss sky130_fd_pr__res_high_po w=0.35 l=146
 * The divider carries what the well copy's divider does, so the two stacks sit alike.
@@ -90,9 +85,9 @@ xvcm_cap vcm vss sky130_fd_pr__cap_mim_m3_1 w=20 l=25
 * at slow. Hot, where VSG is small and the junctions leak, their current through the lower half lifts
 * vnw and holds the forward bias near 0.35 V. That current lands on this copy's own drain node and
 * leaves vcm alone.
-xwell_source rw vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xwell_input cw cw rw vnw sky130_fd_pr__pfet_01v8 w=4.2 l=1.85 ad=1.218 as=1.218 pd=9.18 ps=9.18
-xwell_load cw nl vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 nf=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xwell_source rw vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xwell_input cw cw rw vnw sky130_fd_pr__pfet_01v8 w=7.14 l=1.85 ad=2.071 as=2.071 pd=14.86 ps=14.86
+xwell_load cw nl vss vss sky130_fd_pr__nfet_01v8 w=64 l=8 nf=4 ad=18.56 as=18.56 pd=128.6 ps=128.6
 xwell_top vdd rw vss sky130_fd_pr__res_high_po w=0.35 l=161
 xwell_bottom cw vss vss sky130_fd_pr__res_high_po w=0.35 l=146
 xwell_upper rw vnw vss sky130_fd_pr__res_high_po w=0.35 l=268.75
@@ -100,7 +95,7 @@ xwell_lower vnw cw vss sky130_fd_pr__res_high_po w=0.35 l=268.75
 
 * VGC BUFFER
 * Unity-gain follower of vcm, so that the receiver's gates never disturb the CMFB reference.
-xgc_tail gt vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgc_tail gt vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xgc_plus gd vcm gt gt sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xgc_minus vgc vgc gt gt sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xgc_diode gd gd vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,12 +1,12 @@
 .subckt bif_cmfb outp outn vcm vctl vbp vnw vdd vss
 
 * TAIL SOURCES
-* A sixteenth of the cell's IB per source, on a large area. The amplifier's offset is its current
+* A sixteenth of the cell's IB per source, on a large area, in two 4.2 um fingers. The amplifier's offset is its current
 * mismatch over its small transconductance, so these currents must match well and stay small.
-xtail_a1 sa1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=11.2 ad=1.218 as=1.218 pd=9.18 ps=9.18
-xtail_a2 sa2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=11.2 ad=1.218 as=1.218 pd=9.18 ps=9.18
-xtail_b1 sb1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=11.2 ad=1.218 as=1.218 pd=9.18 ps=9.18
-xtail_b2 sb2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=11.2 ad=1.218 as=1.218 pd=9.18 ps=9.18
+xtail_a1 sa1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=11.2 nf=2 ad=2.436 as=2.436 pd=17.38 ps=17.38
+xtail_a2 sa2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=11.2 nf=2 ad=2.436 as=2.436 pd=17.38 ps=17.38
+xtail_b1 sb1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=11.2 nf=2 ad=2.436 as=2.436 pd=17.38 ps=17.38
+xtail_b2 sb2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=11.2 nf=2 ad=2.436 as=2.436 pd=17.38 ps=17.38
 
 * SENSE PAIRS
 xsense_a1 sumx outp sa1 vnw sky130_fd_pr__pfet_01v8 w=4.2 l=3.7 ad=1.218 as=1.218 pd=9.18 ps=9.18

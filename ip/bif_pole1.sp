@@ -34,12 +34,13 @@ xcmfb_i n1ip n1in vcm cmfb_i vbp vnw vdd vss bif_cmfb
 xcmfb_q n1qp n1qn vcm cmfb_q vbp vnw vdd vss bif_cmfb
 
 * INTEGRATING CAPACITORS
-* Sized from the nodes bench, so that with every device and wire counted C1 = C3 = C2/2 at tt.
+* Sized from the nodes bench with the extracted core, so that with every device and wire counted
+* C1 = C3 = C2/2 at tt. The drawn node 1 lines, the receivers and the loads hold most of C1.
 * C1 is split in two halves of opposite orientation so that each side sees one top and one bottom plate.
-xcap_i1a n1ip n1in sky130_fd_pr__cap_mim_m3_1 w=10.09 l=10.09
-xcap_i1b n1in n1ip sky130_fd_pr__cap_mim_m3_1 w=10.09 l=10.09
-xcap_q1a n1qp n1qn sky130_fd_pr__cap_mim_m3_1 w=10.09 l=10.09
-xcap_q1b n1qn n1qp sky130_fd_pr__cap_mim_m3_1 w=10.09 l=10.09
+xcap_i1a n1ip n1in sky130_fd_pr__cap_mim_m3_1 w=4.43 l=4.43
+xcap_i1b n1in n1ip sky130_fd_pr__cap_mim_m3_1 w=4.43 l=4.43
+xcap_q1a n1qp n1qn sky130_fd_pr__cap_mim_m3_1 w=4.43 l=4.43
+xcap_q1b n1qn n1qp sky130_fd_pr__cap_mim_m3_1 w=4.43 l=4.43
 
 * COMMON-MODE BALLAST
 * 1 pF to vss on each side matches the output load of node 3, so every CMFB loop sees the same load.

@@ -10,11 +10,10 @@ xmain_i3 n3ip n3in n2ip n2in vbp vnw vctl_i vdd vss bif_gm
 xmain_q1 n1qn n1qp n2qp n2qn vbp vnw vctl_q vdd vss bif_gm
 xmain_q3 n3qp n3qn n2qp n2qn vbp vnw vctl_q vdd vss bif_gm
 
-* LOSS TRIM
-* A tenth-scale cell with crossed inputs takes about 0.13 g off the output conductance of the loads on
-* the node, which leaves a loss of 0.13 g at tt and 0.37 g at slow to damp the top of the response.
-xtrim_i n2in n2ip n2ip n2in vbp vnw vctl_i vdd vss bif_damp
-xtrim_q n2qn n2qp n2qp n2qn vbp vnw vctl_q vdd vss bif_damp
+* LOSS
+* No cell is placed for the loss of node 2. The output conductance of the loads on the node gives about
+* 0.17 g at tt (nodes bench), which damps the top of the response. With a crossed tenth-scale cell taking
+* 0.1 g of it away, the top was flat at ss, 1.98 V, -40 C and the trim left att_3m at 8 dB there.
 
 * COUPLING Q TO I, -8g VQ2
 xcouple_i1 n2qp n2qn n2ip n2in vbp vnw vctl_i vdd vss bif_gm
@@ -42,10 +41,10 @@ xcmfb_q n2qp n2qn vcm cmfb_q vbp vnw vdd vss bif_cmfb
 
 * INTEGRATING CAPACITORS
 * Sized from the nodes bench, so that with every device and wire counted C1 = C3 = C2/2 at tt.
-xcap_i2a n2ip n2in sky130_fd_pr__cap_mim_m3_1 w=21.97 l=21.97
-xcap_i2b n2in n2ip sky130_fd_pr__cap_mim_m3_1 w=21.97 l=21.97
-xcap_q2a n2qp n2qn sky130_fd_pr__cap_mim_m3_1 w=21.97 l=21.97
-xcap_q2b n2qn n2qp sky130_fd_pr__cap_mim_m3_1 w=21.97 l=21.97
+xcap_i2a n2ip n2in sky130_fd_pr__cap_mim_m3_1 w=21.18 l=21.18
+xcap_i2b n2in n2ip sky130_fd_pr__cap_mim_m3_1 w=21.18 l=21.18
+xcap_q2a n2qp n2qn sky130_fd_pr__cap_mim_m3_1 w=21.18 l=21.18
+xcap_q2b n2qn n2qp sky130_fd_pr__cap_mim_m3_1 w=21.18 l=21.18
 
 * COMMON-MODE BALLAST
 xcm_ip n2ip vss sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36

@@ -2,7 +2,7 @@
 
 * TERMINATIONS
 * A unit cell less two tenth-scale cells with crossed inputs. The output conductance of the loads on
-* the node (about 0.17 g at typical and 0.32 g at slow) takes the place of the conductance removed.
+* the node takes the place of the conductance removed (nodes bench: 0.87 g in all at tt).
 xterm_i n3ip n3in n3ip n3in vbp vnw vctl_i vdd vss bif_gm
 xtrim_i1 n3in n3ip n3ip n3in vbp vnw vctl_i vdd vss bif_damp
 xtrim_i2 n3in n3ip n3ip n3in vbp vnw vctl_i vdd vss bif_damp
@@ -36,10 +36,10 @@ xcmfb_q n3qp n3qn vcm cmfb_q vbp vnw vdd vss bif_cmfb
 * INTEGRATING CAPACITORS
 * Sized from the nodes bench, so that with every device and wire counted C1 = C3 = C2/2 at tt.
 * The 1 pF output loads to ground count as 0.5 pF of C3, so no ballast is placed here.
-xcap_i3a n3ip n3in sky130_fd_pr__cap_mim_m3_1 w=12.37 l=12.37
-xcap_i3b n3in n3ip sky130_fd_pr__cap_mim_m3_1 w=12.37 l=12.37
-xcap_q3a n3qp n3qn sky130_fd_pr__cap_mim_m3_1 w=12.37 l=12.37
-xcap_q3b n3qn n3qp sky130_fd_pr__cap_mim_m3_1 w=12.37 l=12.37
+xcap_i3a n3ip n3in sky130_fd_pr__cap_mim_m3_1 w=11.42 l=11.42
+xcap_i3b n3in n3ip sky130_fd_pr__cap_mim_m3_1 w=11.42 l=11.42
+xcap_q3a n3qp n3qn sky130_fd_pr__cap_mim_m3_1 w=11.42 l=11.42
+xcap_q3b n3qn n3qp sky130_fd_pr__cap_mim_m3_1 w=11.42 l=11.42
 
 * WIRE LOAD ESTIMATES
 cwire_n3ip n3ip vss 20f

@@ -1,11 +1,11 @@
 .subckt bitimage_filter iip iin iqp iqn oip oin oqp oqn trim3 trim2 trim1 trim0 vdd vss
 
 * BIAS
-xbias trim3 trim2 trim1 trim0 vbp vbn vnw vcm vgc vdd vss bif_bias
+xbias trim3 trim2 trim1 trim0 vbp vnw vcm vgc vdd vss bif_bias
 
 * CURRENT RECEIVERS
-xreceiver_i iip iin n1ip n1in vgc vbn vctl1_i vdd vss bif_receiver
-xreceiver_q iqp iqn n1qp n1qn vgc vbn vctl1_q vdd vss bif_receiver
+xreceiver_i iip iin n1ip n1in vgc vctl1_i vdd vss bif_receiver
+xreceiver_q iqp iqn n1qp n1qn vgc vctl1_q vdd vss bif_receiver
 
 * POLE SECTIONS
 * Each CMFB amplifier output is tied to its load line here, the point where the loop test breaks it.

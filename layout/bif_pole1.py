@@ -44,7 +44,7 @@ PITCH = 0.6
 SIGNAL_PITCH = 1.2       # node tracks, wider to cut their coupling
 TRUNK = 0.4
 TRUNK_PITCH = 1.2
-WIDEST_FINGER = {1: 16.0, 3: 6.0, 5: 6.0}
+WIDEST_FINGER = {1: 16.0, 3: 7.2, 5: 6.0}
 SHIELD = "vss"
 
 

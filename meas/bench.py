@@ -167,9 +167,9 @@ def bench_ac_code(corner):
 def measure_ac(corner, code, reference=None):
     """Figures of the ac deck at one code. With a reference sweep from the trim run, the two must agree."""
     log = simulate(corner, "ac", deck_text(corner, "ac", {"code": code}), ["ac_signal.txt", "ac_image.txt"])
-    operating = dict(re.findall(r"^(cm_offset_\w+|pin_v) = (\S+)$", log.read_text(), re.MULTILINE))
-    if len(operating) != 7:
-        raise MeasureError(f"ac: the deck printed {len(operating)} of the 7 operating-point figures")
+    operating = dict(re.findall(r"^(cm_offset_\w+|pin_v|well_ua) = (\S+)$", log.read_text(), re.MULTILINE))
+    if len(operating) != 8:
+        raise MeasureError(f"ac: the deck printed {len(operating)} of the 8 operating-point figures")
     names = ["frequency", "i_re", "i_im", "q_re", "q_im"]
     signal = read_table(corner.folder / "ac_signal.txt", names)
     image = read_table(corner.folder / "ac_image.txt", names)
@@ -222,11 +222,12 @@ def bench_im3(corner):
     code, _ = trim(corner)
     tones = (1.95e6, 2.05e6)
     zt_i, zt_q = transimpedance_at(corner, code, tones)
+    g = unit_g(zt_i + zt_q)
     drive = [0.1 / (0.5 * (a + b)) for a, b in zip(zt_i, zt_q)]
     for run in range(IM3_RUNS):
         simulate(corner, "im3", deck_text(corner, "im3", {"code": code, "tone1": f"{drive[0]:.6e}",
                                                           "tone2": f"{drive[1]:.6e}"}),
-                 ["im3.txt", "im3_nodes.txt", "im3_margins.txt"])
+                 ["im3.txt", "im3_nodes.txt", "im3_margins.txt", "im3_gds.txt"])
         table = read_table(corner.folder / "im3.txt", ["time", "out_i", "out_q"])
         levels = [0.5 * (tone(table["time"], table["out_i"], f, cycles)[0] +
                          tone(table["time"], table["out_q"], f, cycles)[0])
@@ -242,15 +243,51 @@ def bench_im3(corner):
         report(f"tone_{name}_mv", level * 1e3)
     for number, current in enumerate(drive, start=1):
         report(f"drive{number}_ua", current * 1e6)
-    compression(corner)
+    compression(corner, g)
 
 
+IM3_WINDOW = 20e-6
 IM3_WINDOW_CYCLES = {1.85e6: 37, 1.95e6: 39, 2.05e6: 41, 2.15e6: 43, 0.1e6: 2, 4e6: 80}
+IM3_GROUPS = [f"{kind}_n{node}" for node in (1, 2, 3) for kind in ("src", "load")]
 
 
-def compression(corner):
+def unit_g(transimpedances):
+    """The unit cell's g from the passband transimpedance, which is 1/(2g).
+
+    Node losses lower the transimpedance, so this g reads high where the loads conduct.
+    """
+    if len(transimpedances) == 0:
+        raise MeasureError("no transimpedance to give the unit g")
+    zt = float(np.mean(transimpedances))
+    if not np.isfinite(zt) or zt <= 0:
+        raise MeasureError(f"a transimpedance of {zt:g} ohm gives no unit g")
+    return 1 / (2 * zt)
+
+
+def most_gds(path, window=IM3_WINDOW):
+    """The largest gds of each group of the im3 deck's table over the last window, in siemens."""
+    columns = [f"gds_{group}" for group in IM3_GROUPS]
+    table = read_table(path, ["time"] + columns)
+    time = table["time"]
+    if time[-1] - time[0] < window:
+        raise MeasureError(f"{path}: the record is shorter than the {window * 1e6:g} us window")
+    inside = time >= time[-1] - window
+    return {group: float(table[f"gds_{group}"][inside].max()) for group in IM3_GROUPS}
+
+
+def worst_over_g(conductances, g):
+    """The largest conductance of any group over the unit g."""
+    if not conductances:
+        raise MeasureError("no conductance to compare with g")
+    if not np.isfinite(g) or g <= 0:
+        raise MeasureError(f"g of {g:g} S is not positive")
+    return max(conductances.values()) / g
+
+
+def compression(corner, g):
     """Where the filter compresses: tones, IM3 and common-mode ripple of every node over the 20 us
-    window, and the least saturation margin of the sources fed by each node and of the loads on it."""
+    window, and the least saturation margin and largest gds of the sources fed by each node and of the
+    loads on it, the gds against the unit g."""
     sides = [f"n{node}{channel}{side}" for node in (1, 2, 3) for channel in "iq" for side in "pn"]
     nodes = read_table(corner.folder / "im3_nodes.txt", ["time"] + sides)
     time = nodes["time"]
@@ -269,15 +306,21 @@ def compression(corner):
         report(f"n{node}_im3_dbc", 20 * np.log10(max(products)))
         report(f"n{node}_cm_ripple_100k_mv", 1e3 * max(ripple_slow))
         report(f"n{node}_cm_ripple_4m_mv", 1e3 * max(ripple_fast))
-        low = min(min(nodes[f"n{node}{c}{s}"][time >= time[-1] - 20e-6]) for c in "iq" for s in "pn")
-        high = max(max(nodes[f"n{node}{c}{s}"][time >= time[-1] - 20e-6]) for c in "iq" for s in "pn")
+        low = min(min(nodes[f"n{node}{c}{s}"][time >= time[-1] - IM3_WINDOW]) for c in "iq" for s in "pn")
+        high = max(max(nodes[f"n{node}{c}{s}"][time >= time[-1] - IM3_WINDOW]) for c in "iq" for s in "pn")
         report(f"n{node}_lowest_v", low)
         report(f"n{node}_highest_v", high)
-    groups = [f"margin_{kind}_n{node}" for node in (1, 2, 3) for kind in ("src", "load")]
+    groups = [f"margin_{group}" for group in IM3_GROUPS]
     margins = read_table(corner.folder / "im3_margins.txt", ["time"] + groups)
-    window = margins["time"] >= margins["time"][-1] - 20e-6
+    window = margins["time"] >= margins["time"][-1] - IM3_WINDOW
     for group in groups:
         report(f"{group.replace('margin_', 'least_margin_')}_mv", 1e3 * margins[group][window].min())
+
+    conductances = most_gds(corner.folder / "im3_gds.txt")
+    for group, value in conductances.items():
+        report(f"most_gds_{group}_us", value * 1e6)
+    report("g_us", g * 1e6)
+    report("gds_over_g_worst", worst_over_g(conductances, g))
 
 
 # POWER-UP TRANSIENT
@@ -453,20 +496,63 @@ def bench_cmfb(corner):
 
 
 # UNIT CELL
+GM_WANTED = ["ib_ua", "g_us", "phase_2m_deg", "g_flat_pct", "ipeak_ua", "im3_dbc", "gout_ns",
+             "vds_margin_mv_source", "vds_margin_mv_input", "vds_margin_mv_load", "triode_overdrive_mv",
+             "gds_max_us_source", "gds_max_us_load"]
+
+
+def gm_figures(text):
+    """Every figure of the gm deck's log, in printed order, with the wanted ones present."""
+    figures = []
+    for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.MULTILINE):
+        try:
+            figures.append((name, float(value)))
+        except ValueError:
+            raise MeasureError(f"gm: {name} = {value} is not a number")
+    found = dict(figures)
+    missing = [name for name in GM_WANTED if name not in found]
+    if missing:
+        raise MeasureError(f"gm: the deck printed no {', '.join(missing)}")
+
+    # The deck starts both at zero, so a gds that was never read stays there
+    for name in ("gds_max_us_source", "gds_max_us_load"):
+        if not found[name] > 0:
+            raise MeasureError(f"gm: {name} = {found[name]:g} is not positive")
+    return figures
+
+
 def bench_gm(corner):
     """One cell at the code that this corner's trim picks for the whole filter; the deck prints its figures."""
     code, _ = trim(corner)
     log = simulate(corner, "gm", deck_text(corner, "gm", {"code": code}), [])
-    figures = re.findall(r"^(\w+) = (\S+)$", log.read_text(), re.MULTILINE)
-    wanted = ["ib_ua", "g_us", "phase_2m_deg", "g_flat_pct", "ipeak_ua", "im3_dbc", "gout_ns",
-              "vds_margin_mv_source", "vds_margin_mv_input", "vds_margin_mv_load", "triode_overdrive_mv"]
-    found = dict(figures)
-    missing = [name for name in wanted if name not in found]
-    if missing:
-        raise MeasureError(f"gm: the deck printed no {', '.join(missing)}")
+    figures = gm_figures(log.read_text())
     report("trim_code", code)
     for name, value in figures:
-        report(name, float(value))
+        report(name, value)
+
+
+# SUPPLY CURRENT
+def printed(text, name):
+    """The one value that a deck printed as 'name = value', which must be a finite number."""
+    values = re.findall(rf"^{name} = (.*?)\s*$", text, re.MULTILINE)
+    if len(values) != 1:
+        raise MeasureError(f"the log holds {len(values)} lines of {name}, not one")
+    try:
+        value = float(values[0])
+    except ValueError:
+        raise MeasureError(f"{name} = {values[0]} is not a number")
+    if not np.isfinite(value):
+        raise MeasureError(f"{name} is not finite")
+    return value
+
+
+def bench_idd(corner):
+    """Supply current at the code that this corner's trim picks."""
+    code, _ = trim(corner)
+    log = simulate(corner, "idd", deck_text(corner, "idd", {"code": code}), [])
+    idd = printed(log.read_text(), "idd_ua")
+    report("trim_code", code)
+    report("idd_ua", idd)
 
 
 # NODE ADMITTANCES
@@ -507,7 +593,7 @@ def bench_nodes(corner):
         report(f"gnode{name[0]}_over_g", admittance[index, index].real / g)
 
 
-BENCHES = {"gm": bench_gm, "nodes": bench_nodes, "ac": bench_ac, "ac_code": bench_ac_code, "im3": bench_im3, "tran": bench_tran, "noise": bench_noise, "cmfb": bench_cmfb}
+BENCHES = {"gm": bench_gm, "nodes": bench_nodes, "ac": bench_ac, "ac_code": bench_ac_code, "im3": bench_im3, "idd": bench_idd, "tran": bench_tran, "noise": bench_noise, "cmfb": bench_cmfb}
 
 
 def main(argv):

@@ -3,8 +3,10 @@ from types import SimpleNamespace
 
 import pytest
 
+import make_cases
 from meas import MeasureError
-from meas.bench import LOOPS, broken_top, deck_text, fixed_code
+from meas.bench import (LOOPS, broken_top, deck_text, fixed_code, gm_figures, most_gds, printed, unit_g,
+                        worst_over_g)
 
 
 def test_broken_top_cuts_every_loop_once():
@@ -79,3 +81,85 @@ def test_deck_text_lets_signoff_set_the_mixer_current(tmp_path, monkeypatch):
 
     monkeypatch.delenv("SIGNOFF_IMIX")
     assert not any(line.startswith(".param imix") for line in deck_text(corner, "ac", {"code": 7}).splitlines())
+
+
+# OUTPUT CONDUCTANCE
+
+def test_most_gds_takes_the_window_alone(cases):
+    conductances = most_gds(cases / "im3_gds.txt")
+    # every group reaches GDS_OUTSIDE just before the window
+    assert conductances == pytest.approx(make_cases.GDS_PEAKS, rel=1e-9)
+    assert list(conductances) == list(make_cases.GDS_GROUPS)
+
+
+def test_most_gds_over_the_whole_record_finds_the_earlier_peak(cases):
+    conductances = most_gds(cases / "im3_gds.txt", window=50e-6)
+    assert conductances == pytest.approx({group: make_cases.GDS_OUTSIDE for group in make_cases.GDS_GROUPS})
+
+
+@pytest.mark.parametrize("name", ["im3_gds_truncated.txt", "im3_gds_short.txt", "short.txt", "missing.txt"])
+def test_most_gds_refuses_a_damaged_or_short_record(cases, name):
+    with pytest.raises(MeasureError):
+        most_gds(cases / name)
+
+
+@pytest.mark.parametrize("conductances", [{"src_n1": 1.3e-6, "load_n2": 2.9e-6},
+                                          {"load_n2": 2.9e-6, "src_n1": 1.3e-6}])
+def test_worst_over_g_takes_the_largest(conductances):
+    assert worst_over_g(conductances, 5.8e-6) == pytest.approx(0.5, rel=1e-12)
+
+
+def test_worst_over_g_of_the_record(cases):
+    assert worst_over_g(most_gds(cases / "im3_gds.txt"), 5.8e-6) == pytest.approx(0.5, rel=1e-9)
+
+
+@pytest.mark.parametrize("conductances, g", [({}, 5e-6), ({"src_n1": 1e-6}, 0.0),
+                                             ({"src_n1": 1e-6}, -5e-6), ({"src_n1": 1e-6}, float("nan"))])
+def test_worst_over_g_refuses_no_conductance_or_no_g(conductances, g):
+    with pytest.raises(MeasureError):
+        worst_over_g(conductances, g)
+
+
+@pytest.mark.parametrize("transimpedances", [[1e5, 1e5, 1e5, 1e5], [0.9e5, 1.1e5, 1.05e5, 0.95e5],
+                                             [1.05e5, 0.95e5, 1.1e5, 0.9e5]])
+def test_unit_g_is_half_the_inverse_mean_transimpedance(transimpedances):
+    assert unit_g(transimpedances) == pytest.approx(5e-6, rel=1e-12)
+
+
+@pytest.mark.parametrize("transimpedances", [[], [0.0, 0.0], [1e5, float("nan")], [-1e5, -1e5]])
+def test_unit_g_refuses_a_bad_transimpedance(transimpedances):
+    with pytest.raises(MeasureError):
+        unit_g(transimpedances)
+
+
+def test_gm_figures_read_the_conductance(cases):
+    figures = dict(gm_figures((cases / "gm_gds.log").read_text()))
+    assert figures["gds_max_us_source"] == 0.230997
+    assert figures["gds_max_us_load"] == 0.339782
+    assert figures["vds_margin_mv_load"] == 151.662
+    assert figures["g_us"] == 4.85623
+
+
+@pytest.mark.parametrize("name", ["gm_gds_zero.log", "model_gm.log", "model_gm_garbled.log"])
+def test_gm_figures_refuse_a_zero_missing_or_garbled_figure(cases, name):
+    with pytest.raises(MeasureError):
+        gm_figures((cases / name).read_text())
+
+
+# SUPPLY CURRENT
+
+def test_printed_reads_the_supply_current(cases):
+    assert printed((cases / "idd.log").read_text(), "idd_ua") == 381.5028
+
+
+@pytest.mark.parametrize("name", ["idd_missing.log", "idd_garbled.log"])
+def test_printed_refuses_a_missing_or_garbled_line(cases, name):
+    with pytest.raises(MeasureError):
+        printed((cases / name).read_text(), "idd_ua")
+
+
+@pytest.mark.parametrize("text", ["idd_ua = 381.5\nidd_ua = 381.5\n", "idd_ua = nan\n", "idd_ua =\n",
+                                  "idd_avg = -3.815e-04\n"])
+def test_printed_refuses_a_repeated_empty_or_other_figure(text):
+    with pytest.raises(MeasureError):
+        printed(text, "idd_ua")

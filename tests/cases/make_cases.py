@@ -19,6 +19,13 @@ F1, F2 = 1.95e6, 2.05e6
 IM3_DBC = -40.0
 STEP_RANGE = (5e-9, 11e-9)    # nonuniform like the simulator's, under the 11.6 ns accepted at 2.15 MHz
 
+# OUTPUT CONDUCTANCE RECORD
+GDS_GROUPS = ("src_n1", "load_n1", "src_n2", "load_n2", "src_n3", "load_n3")
+GDS_FLOOR = 0.3e-6
+GDS_PEAKS = {"src_n1": 0.41e-6, "load_n1": 1.2e-6, "src_n2": 0.52e-6,
+             "load_n2": 2.9e-6, "src_n3": 0.45e-6, "load_n3": 1.35e-6}
+GDS_OUTSIDE = 5.8e-6          # every group's largest value, one step before the 20 us window
+
 
 def leapfrog(freq, drive, g=G_UNIT, capacitance=C_NODE, q_capacitance=None, damping=0.0, q_coupling_sign=1):
     """I and Q output phasors of the leapfrog complex filter for input currents drive = (I, Q).
@@ -86,6 +93,21 @@ def two_tone_record(level, seed=1):
     for phase in (0, -np.pi / 2):
         x = np.cos(2 * np.pi * F1 * time + phase) + np.cos(2 * np.pi * F2 * time + phase)
         columns.append(gain * (x + cubic * x ** 3 + 0.003 * x ** 2) + 0.002 + settling)
+    return time, columns
+
+
+def gds_record(step=120e-9, window=20e-6):
+    """gds of every group over 50 us: a floor, one peak inside the last window and a larger one just
+    before it. The window is no whole number of steps, so that no sample lies on its start."""
+    time = step * np.arange(round(50e-6 / step) + 1)
+    stop = time[-1]
+    before = int(np.searchsorted(time, stop - window)) - 1
+    columns = []
+    for number, group in enumerate(GDS_GROUPS):
+        values = np.full(len(time), GDS_FLOOR)
+        values[before] = GDS_OUTSIDE
+        values[int(np.searchsorted(time, stop - window + (2 + 3 * number) * 1e-6))] = GDS_PEAKS[group]
+        columns.append(values)
     return time, columns
 
 
@@ -186,6 +208,15 @@ def write_all(folder=HERE):
     for name, level in (("im3_100mv", 0.100), ("im3_90mv", 0.090)):
         time, columns = two_tone_record(level)
         write_table(folder / f"{name}.txt", ["time", "out_i", "out_q"], [time] + columns)
+
+    # Output conductance of the im3 deck's groups, whole, cut short and cut off in a line
+    time, columns = gds_record()
+    names = ["time"] + [f"gds_{group}" for group in GDS_GROUPS]
+    lines = table_lines(names, [time] + columns)
+    write_lines(folder / "im3_gds.txt", lines)
+    write_lines(folder / "im3_gds_truncated.txt", lines[:-1] + [lines[-1][:50]], end="")
+    short = time >= 35e-6
+    write_table(folder / "im3_gds_short.txt", names, [time[short]] + [column[short] for column in columns])
 
     # Signal and image runs, each on its own time grid
     for name, image, seed in (("tran_signal", False, 2), ("tran_image", True, 3)):
