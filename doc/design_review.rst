@@ -223,3 +223,165 @@ catches them. Each has its test or run, and a figure from another run than the s
      - tests/faults/trim_reset_code.patch.
      - [[fault]] trim_reset_code, caught by row logic_bench (206 failed checks, fault check of the sign-off
        run); the tran bench also reads the reset code from the pins.
+
+Review of the drawn filter at 1.62 V
+------------------------------------
+
+The drawn filter met every binding row but IM3 at slow. Runs at 1.62 V with R and C high then found the
+cases 26 to 29, and trial copies of the blocks the cases 30 to 32. The revision that answers them (a wider
+unit cell at beta ratio 8, twice as wide sources and loads, node 1's folded sources on its CMFB line and
+the trim recentred) was reviewed once more on the specification and the revised plan alone, which gave
+the cases 39 to 47. Cases 33 to 38 were found while building it. "Crossings run" is `make crossings` on
+this revision (doc/crossings.md), on the schematic of every block; "sign-off run" is the one that the README
+names, with pole 1 extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 40
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its status
+   * - 26
+     - At slow (ss, 1.62 V, -40 C, R and C high) IM3 is -25.1 dBc at code 14. The trim buys g with current,
+       so U and VSG rise wherever g must rise, and the stack's window closes.
+     - fatal
+     - Unit cell 1.7 times as wide at beta ratio 8 (input 7.14/1.85, triode 1.93/4), sources 24/2 and
+       loads 64/8, every vbp-mirrored PMOS twice as wide. IB at slow falls from 4.1 to 2.49 uA for the
+       same g, and the loads and sources gain 50 to 100 mV of margin.
+     - im3 bench at slow and tt (row im3), sign-off run: -28.3 dBc at slow, -44.4 dBc at tt. Still open
+       at slow after three recorded attempts, listed in signoff/pending (doc/headroom.md).
+   * - 27
+     - At fs, 1.62 V, -40 C with R and C high IM3 is -27.7 dBc at code 13.
+     - serious
+     - As case 26. IM3 is specified at tt and slow only, so this corner keeps the rows of the ac bench.
+     - Crossings run, fs_cold_rc_high: code 12, fc 1.989 MHz, 98.3 dBohm, irr_band 46.6 dB, att_3m 17.4 dB.
+   * - 28
+     - At ff, 1.62 V, 105 C with R and C high the trim reaches code 15 and the peak transimpedance is
+       92.3 dBohm; IM3 there is -11.8 dBc.
+     - serious
+     - The wider cell buys g with less current, and the DAC base is set so that this corner trims inside the
+       range.
+     - Crossings run, ff_hot_rc_high: code 12, fc 1.964 MHz, 98.3 dBohm, irr_band 46.6 dB.
+   * - 29
+     - At sf, 1.62 V, 105 C with R and C high the trim reaches code 15 with fc 1.838 MHz, 86.4 dBohm and
+       irr_min 38.97 dB, three binding rows missed.
+     - fatal
+     - As case 28.
+     - Crossings run, sf_hot_rc_high: code 13, fc 1.978 MHz, 97.2 dBohm, irr_band 45.1 dB.
+   * - 30
+     - Trial copy with the cell 1.4 times as wide: fast trims to code 0, the end of the range.
+     - serious
+     - The diode that the DAC feeds is 1.52 times as wide as the cell bias copies, which moves every code
+       up by about four; the 4:1 span is kept, since the wider cell moves g by 5 to 6% a code.
+     - ac bench at tt, slow and fast (sign-off run: codes 7, 13, 3) and at the ten
+       crossings (crossings run: codes 4 to 13). No corner trims to code 0 or 15.
+   * - 31
+     - Trial copy with node 1 at half impedance: node 1 is cleaner (-55 dBc) but the output stays at
+       -27.7 dBc, for 12 more cells.
+     - minor
+     - Not built. The output carries the specified swing whatever the scaling of node 1.
+     - Trial run recorded in doc/headroom.md.
+   * - 32
+     - Trial copy with every vbp-mirrored PMOS twice as wide and 64/8 loads: -30.8 dBc at slow and
+       -44.3 dBc at tt, with 9 to 13 mV of common-mode ripple at the 100 kHz beat.
+     - serious
+     - Kept as the basis of case 26.
+     - As case 26.
+   * - 33
+     - A device in saturation by VDS - VDSAT can still carry a conductance that moves with the signal
+       (a 32/8 load at slow: 5.8 uS at VDS 0.10 V against g = 5.6 uS).
+     - serious
+     - The window is budgeted in conductance as well as in volts.
+     - im3 bench prints the largest gds of the loads and sources of every node and gds_over_g_worst
+       (sign-off run, slow: 0.72 uS at most, gds_over_g_worst 0.107); gm bench prints gds_max_us_source and gds_max_us_load. tests/test_bench.py checks the reading of both.
+   * - 34
+     - Node 1's loads ran 16% hot at slow (26% with the wider cell), because the receiver's fixed sinks
+       follow the core current I0 while the mixer's current does not.
+     - serious
+     - Every folded source of node 1 is on the node 1 CMFB line (6.75 copies of the load), and the vbn
+       line is removed. Sinking the mixer's DC at the pins instead was tried, see case 36.
+     - Operating point at code 13 at slow (schematic): node 1's loads within 5% of IB. ac bench at every
+       corner and crossing; cmfb bench (row cmfb_pm).
+   * - 35
+     - The supply current row was taken at the fixed code 7, not at the code tt trims to.
+     - minor
+     - The idd bench is a command bench that runs its own trim sweep first.
+     - idd bench (row idd), sign-off run: 235 uA at code 7; tests/test_bench.py reads the printed
+       figure and refuses a missing or garbled one.
+   * - 36
+     - With the mixer's DC sunk at the pins, the common-gate device keeps 4 to 11 uA, its input resistance
+       swings with the signal, and IM3 at slow falls to -25.5 and -26.3 dBc (against -31.5 dBc).
+     - serious
+     - Not built. The common-gate device keeps the whole mixer current (doc/failure_receiver_pin_sink.md).
+     - Trial runs recorded in doc/failure_receiver_pin_sink.md and doc/headroom.md.
+   * - 37
+     - The input pair in two 3.57 um fingers falls in another model bin: cell IM3 -48 dBc and 0.26 degrees of
+       phase at slow.
+     - serious
+     - One 7.14 um finger, in the schematic and the layout (doc/failure_input_fingers.md).
+     - gm bench at tt, slow and fast (`signoff sim signoff/bitimage_filter.toml gm --corner tt,slow,fast --samples 0`, this revision): cell IM3 -58.8, -66.8 and -61.1 dBc, phase 0.06, 0.08 and 0.00 degrees.
+   * - 38
+     - With the wider loads the loss of node 2 fell to 0.075 g, the top went flat at ss, 1.98 V, -40 C and at
+       tt with R and C high, and the trim left att_3m at 8.1 and 11.5 dB there.
+     - fatal
+     - The crossed tenth-scale cell on node 2 is removed, so the loads' own 0.2 g damps the top.
+     - Crossings run, ss_cold_high_vdd_rc_high and tt_rc_high: att_3m 20.0 and 19.1 dB; nodes bench at tt (sign-off run):
+       gnode2_over_g 0.199 (`signoff sim signoff/bitimage_filter.toml nodes --corner tt --samples 0`, extracted).
+   * - 39
+     - Second review: IM3 at slow still misses with the revised cell (-29.6 dBc on a trial copy).
+     - fatal
+     - Three recorded attempts (common-mode feed-forward, beta ratio and width sweep, vcm, load width and
+       well bias); none closes the row.
+     - As case 26: listed in signoff/pending with the best figure and the attempts.
+   * - 40
+     - Second review: the IM3 budget counts the cell alone; the loads' exponential gds at the swing extremes
+       gives -38 to -42 dBc by itself, and the even-order part feeds the 100 kHz ripple.
+     - serious
+     - The benches print gds against g (case 33). vcm 18 mV higher, as proposed, was tried (attempt 3) and
+       gave no gain: -30.4 against -31.5 dBc.
+     - im3 bench figures most_gds_* and gds_over_g_worst; attempt 3 in doc/headroom.md.
+   * - 41
+     - Second review: the trim at the 1.62 V crossings was not shown for the new cell.
+     - serious
+     - Crossings at sf and fs, -40 C and 105 C, R and C high, added to crossings/crossings.toml.
+     - Crossings run at ten corners: codes 4 to 13, every row of the ac bench met (doc/crossings.md).
+   * - 42
+     - Second review: the forward-biased wells may leak at 105 C.
+     - serious
+     - The ac bench prints the current that the wells return through the well divider (well_ua). The
+       vertical PNP of the forward-biased source junctions is not in the kit's pfet_01v8 model, so the
+       substrate current is not simulated.
+     - ac bench, sign-off run: well_ua 0.89 uA at fast; crossings run: 0.79 to 1.20 uA at 105 C.
+   * - 43
+     - Second review: with 200 kohm to ground at each pin the common-gate device carries only 13 to 14 uA, and
+       most folded sources are on a fixed line.
+     - serious
+     - The fixture returns each pin's 200 kohm to the pins' own DC level (benches/fixture.sp), so the mixer's
+       20 uA reaches the pin net. Every folded source is on the node 1 CMFB line (case 34).
+     - ac bench operating point (pin_v) and cmfb bench, sign-off run.
+   * - 44
+     - Second review: with node 1 at half impedance there are 56 cells and the power budget closes only at
+       IB of 3.42 uA or less.
+     - serious
+     - Node 1 is not scaled (case 31): 44 unit cells and four tenth-scale cells, IB 2.25 uA at tt.
+     - idd bench at the trimmed code (case 35).
+   * - 45
+     - Second review: an ideal 20 uA pin source back-powers the filter during the supply ramp.
+     - minor
+     - The fixture's feed already follows the supply and falls off within 50 mV of vdd, as a mixer's PMOS
+       output would.
+     - startup and tran benches (rows startup and main_tt), sign-off run.
+   * - 46
+     - Second review: the DAC's span with tt at code 7 runs from -48% to +110%, not plus or minus 60%.
+     - minor
+     - No change. Plus or minus 60% is a 4:1 span of current (0.4 to 1.6), which the geometric DAC keeps,
+       centred on a log scale so that every step moves g alike.
+     - dac bench at every corner (range_ratio) and the trim codes of case 30.
+   * - 47
+     - Second review: the headroom table used the old overdrive and widths.
+     - minor
+     - doc/headroom.md is redone from the runs of this revision.
+     - gm bench at tt, slow and fast (`signoff sim signoff/bitimage_filter.toml gm --corner tt,slow,fast --samples 0`, this revision), margins and gds in doc/headroom.md.

@@ -8,7 +8,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from meas.response import irr, peak  # noqa: E402
+from meas.response import NoPeakError, irr, peak  # noqa: E402
 from meas.table import complex_column, read_table  # noqa: E402
 
 USAGE = "usage: python3 doc/plots.py AC_FOLDER OUT_FOLDER  (AC_FOLDER holds the ac bench's tt, slow and fast runs)"
@@ -58,15 +58,24 @@ def rejection(runs, out):
 
 
 def trim(run, out):
-    codes, centres = [], []
+    codes, centres, outside = [], [], []
     for code in range(16):
         table = read_table(run / f"trim_{code}.txt", ["frequency", "i_re", "i_im"])
-        f_peak, _ = peak(table["frequency"], np.abs(complex_column(table, "i_re", "i_im")))
+        # The trim sweep ends at 3 MHz, so the highest codes at tt have no peak inside it
+        try:
+            f_peak, _ = peak(table["frequency"], np.abs(complex_column(table, "i_re", "i_im")))
+        except NoPeakError:
+            outside.append(code)
+            continue
         codes.append(code)
         centres.append(f_peak / 1e6)
+    if outside:
+        print(f"note: code(s) {', '.join(map(str, outside))} peak outside the trim sweep and not plotted")
 
     figure, axis = plt.subplots(figsize=(6, 3.0), dpi=100)
     axis.plot(codes, centres, "o-")
+    if outside:
+        axis.text(0.02, 0.92, f"no peak within 1 to 3 MHz at codes {', '.join(map(str, outside))}", transform=axis.transAxes, fontsize=8)
     axis.axhspan(1.9, 2.1, color="0.9", zorder=0)
     axis.set_xlabel("trim code")
     axis.set_ylabel("centre frequency (MHz)")

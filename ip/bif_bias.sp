@@ -1,7 +1,8 @@
 .subckt bif_bias trim3 trim2 trim1 trim0 vbp vnw vcm vgc vdd vss
 
 * BETA-MULTIPLIER CORE
-* The pfet pair runs at the input pair's current density and length, so the cell's g follows 1/R.
+* The pfet pair has the input pair's length. The wider cell runs at a third of the core's current
+* density, so its g follows 1/R only in part, and the trim takes up the rest.
 * The four wide devices share an n-well on the resistor node, which removes their body effect.
 xcore_diode gp gp vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=1.75 ad=1.508 as=1.508 pd=10.98 ps=10.98
 xcore_wide1 nb gp sr sr sky130_fd_pr__pfet_01v8 w=5.2 l=1.75 ad=1.508 as=1.508 pd=10.98 ps=10.98
@@ -61,8 +62,8 @@ xdac0_invert_p trim0_b trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.
 xdac0_invert_n trim0_b trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * CELL BIAS LINES
-* Copies of the cell's load and current source, each carrying IB. The diode is 1.52 times as wide as the
-* others, which sets the DAC's base so that tt trims near code 7 with the wider cell.
+* Copies of the cell's load and current source, each carrying IB. The diode that the DAC feeds is 1.52
+* times as wide as the load, which sets the DAC's base so that tt trims to code 7 with the wider cell.
 xload_diode nl nl vss vss sky130_fd_pr__nfet_01v8 w=97 l=8 nf=6 ad=28.13 as=28.13 pd=194.6 ps=194.6
 xload_sink vbp nl vss vss sky130_fd_pr__nfet_01v8 w=64 l=8 nf=4 ad=18.56 as=18.56 pd=128.6 ps=128.6
 xsource_diode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=4 ad=6.96 as=6.96 pd=48.58 ps=48.58

@@ -12,7 +12,7 @@ xmain_q3 n3qp n3qn n2qp n2qn vbp vnw vctl_q vdd vss bif_gm
 
 * LOSS
 * No cell is placed for the loss of node 2. The output conductance of the loads on the node gives about
-* 0.17 g at tt (nodes bench), which damps the top of the response. With a crossed tenth-scale cell taking
+* 0.2 g at tt (nodes bench), which damps the top of the response. With a crossed tenth-scale cell taking
 * 0.1 g of it away, the top was flat at ss, 1.98 V, -40 C and the trim left att_3m at 8 dB there.
 
 * COUPLING Q TO I, -8g VQ2

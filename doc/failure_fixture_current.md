@@ -13,3 +13,5 @@ A resistor to ground is the right small-signal model of the mixer's output, but 
 - The fixture states the mixer's current once (`.param imix = 20u`) and returns the 200 kohm to the pins' mean DC level, low-passed at 160 kHz, so 20 uA flows net into each pin at every corner and the resistor is still an AC ground over the band. A fixed return level would not serve, because the pin sits anywhere from 1.13 V (ff, 1.62 V, 105 C, R and C high) to 1.39 V over the corners.
 - The folded sources are centred on the new current: 3.67 copies of the cell's load on vbn (three whole and one of 21.4 um) sink 20 uA less one cell current at tt, and the fifth copy stays on the node 1 CMFB line. At tt the node 1 load line then sits within 1 mV of those of nodes 2 and 3 in an operating point of the filter.
 - `make mixer-current` runs the ac bench at tt with the mixer current 20% low and 20% high (16 and 24 uA).
+
+The folded sources of the second point were later moved onto the node 1 CMFB line (doc/failure_receiver_pin_sink.md).

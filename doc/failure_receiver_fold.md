@@ -11,3 +11,5 @@ The folded sources then carried four times the cell current, which follows the t
 ## Fix
 
 Three of the four folded sources per side now sit on vbn, a copy of the cell's load carrying the core current I0 of the bias, which does not follow the code. Only the fourth is on the node 1 CMFB line, so the loop only takes up the difference between the mixer's current and 3 I0 (a few uA over the corners), shared with the six cells' loads on the node.
+
+This arrangement was replaced in a later revision, when the cell current fell to a ninth of the mixer current and the fixed part had left node 1's loads 26% hot at slow: every folded source is now on the node 1 CMFB line (doc/failure_receiver_pin_sink.md).

@@ -1,6 +1,6 @@
 # Layout of the first pole section bif_pole1
 
-The first complex pole section is drawn by layout/bif_pole1.py, a klayout.db script that writes build/gds/bif_pole1.gds (`make layout`). It draws every device from plain shapes (diffusion, poly, contacts, implants and wells) and wires it with straight met1 strips into met2 tracks at fixed heights. No kit PCell, router or generator is used. The script reads W, L and the nets of every device from ip/bif_gm.sp, ip/bif_damp.sp, ip/bif_cmfb.sp and ip/bif_pole1.sp each time it runs, so a change of size moves the floorplan with it. A device has the finger count of its block file's nf where that is given (the current sources and loads of bif_gm), and otherwise the fewest fingers of at most 16 um (NMOS) or 6 um (PMOS). It stops with a message if a device no longer fits its strip, or if the ports, instances or capacitors of bif_pole1 change.
+The first complex pole section is drawn by layout/bif_pole1.py, a klayout.db script that writes build/gds/bif_pole1.gds (`make layout`). It draws every device from plain shapes (diffusion, poly, contacts, implants and wells) and wires it with straight met1 strips into met2 tracks at fixed heights. No kit PCell, router or generator is used. The script reads W, L and the nets of every device from ip/bif_gm.sp, ip/bif_damp.sp, ip/bif_cmfb.sp and ip/bif_pole1.sp each time it runs, so a change of size moves the floorplan with it. A device has the finger count of its block file's nf where that is given (the current sources and loads of bif_gm, the tails of bif_cmfb), and otherwise the fewest fingers of at most 16 um (NMOS), 7.2 um (PMOS in the vnw well) or 6 um (PMOS in the vdd well). It stops with a message if a device no longer fits its strip, or if the ports, instances or capacitors of bif_pole1 change.
 
 The same make target writes build/lvs/bif_pole1.sp (layout/join_schematic.py), which holds bif_pole1 with the bif_gm, bif_damp and bif_cmfb that it uses, without their estimated wire loads. LVS compares the layout with this file.
 
@@ -64,36 +64,35 @@ The ports are in the schematic's order:
 
 ## Results
 
-From `signoff run signoff/bif_pole1.toml -j 2` (which runs KLayout's kit deck with front end, back end and grid checks, Magic's full rules, Magic extraction with netgen, and the ac bench at each corner on the extracted core in the full circuit), with the GDS of `make layout` on this revision:
+From `signoff run signoff/bif_pole1.toml` in the CI run of revision 52b71f5 (KLayout's kit deck with front end, back end and grid checks, Magic's full rules, Magic extraction with netgen, and the ac bench at each corner on the extracted core in the full circuit), with the GDS of `make layout`:
 
 | Check | Result |
 | --- | --- |
-| Core size | 403.5 um by 205.2 um, 82,782 um2 |
+| Core size | 575.9 um by 230.2 um, 132,604 um2 |
 | DRC, KLayout sky130A_mr.drc | 0 errors |
 | DRC, Magic drc(full) | 0 errors |
 | LVS, netgen | 176 devices and 17 ports match |
-| Extraction | capacitance only, 4219 fF of wiring |
+| Extraction | capacitance only, 6501 fF of wiring |
 | Verdict | SIGNOFF PASS |
-| Run time | 2 min 23 s, 3 min 33 s of CPU (`-j 2`) |
 
 Image rejection over 1.5 to 2.5 MHz (irr_band, at least 40 dB), extracted core in the full circuit, after trim:
 
 | Corner | tt | slow | fast |
 | --- | --- | --- | --- |
-| irr_band | 45.9 dB | 44.4 dB | 47.9 dB |
-| Trim code | 8 | 14 | 2 |
-| Centre frequency | 2.013 MHz | 1.975 MHz | 1.976 MHz |
-| Peak transimpedance | 99.6 dBohm | 96.3 dBohm | 101.5 dBohm |
-| Gain at 2 MHz less gain at 3 MHz | 15.6 dB | 15.7 dB | 18.6 dB |
+| irr_band | 47.1 dB | 44.6 dB | 46.4 dB |
+| Trim code | 7 | 13 | 3 |
+| Centre frequency | 1.963 MHz | 2.020 MHz | 1.995 MHz |
+| Peak transimpedance | 99.6 dBohm | 97.4 dBohm | 100.6 dBohm |
+| Gain at 2 MHz less gain at 3 MHz | 18.6 dB | 14.5 dB | 17.1 dB |
 
-For comparison, the schematic with estimated wire loads gave 47.7, 44.0 and 48.0 dB in the last recorded sign-off run, before the fixture, receiver, C1 and degeneration changes of this revision. The C1 halves of this run are 10.09 um square and the amplifier's degeneration devices 20 um long.
+The cells of this revision are wider (input pair 7.14 um in one finger, sources 24 um and loads 64 um in four fingers each), so the well band's widest finger is 7.2 um and the core grew from 82,782 um2. The C1 halves are 4.43 um square, since node 1's lines, loads and receivers now hold most of C1.
 
 Wiring capacitance of the extracted core (sum of every wiring capacitor on the net, from the netlist of the run above):
 
-| Net | n1ip | n1in | n1qp | n1qn | n2ip | n2qp | vctl_i | vctl_q | cmfb_i | s1, s2 of a unit cell |
+| Net | n1ip | n1in | n1qp | n1qn | n2ip | n2qp | vctl_i | vctl_q | cmfb_i | s1 of a unit cell |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| Wiring (fF) | 221 | 233 | 224 | 232 | 30 | 29 | 246 | 273 | 19 | 5 |
+| Wiring (fF) | 378 | 387 | 388 | 387 | 38 | 37 | 436 | 475 | 19 | 11 |
 
-Of the 221 fF on n1ip, 52 fF is to n1in and 102 fF to vss. Node 1 carries about ten times the 20 fF per node that the schematic once estimated, because its lines reach 16 columns in two rows and both amplifiers. The nodes bench, which now simulates the extracted core, is where C1 takes this into account.
+Of the 378 fF on n1ip, 106 fF is to n1in and 178 fF to vss. The I and Q sides of node 1 differ by up to 3% in wiring, and vctl_i and vctl_q by 9%, because this floorplan does not draw I and Q alike. The nodes bench, which simulates the extracted core, is where C1 takes the wiring into account.
 
 The image doc/layout_pole1.png is drawn from the built GDS by layout/render_png.py (`make layout-png`).
