@@ -9,7 +9,7 @@ Every figure names its source and the run that made it:
 - model: the Verilog-A model of doc/model.md, with its parameters from block runs at the same corner and code;
 - RTL and flow: Icarus, and the stock OpenROAD flow on sky130hd.
 
-"Sign-off run" is `signoff run signoff/bitimage_filter.toml` on this revision, as CI runs it (README). Every bench that depends on the trim code first sweeps the 16 codes and takes the code whose peak lies nearest 2 MHz.
+"Sign-off run" is `signoff run signoff/bitimage_filter.toml` on revision 52b71f5, as CI runs it (README). Every bench that depends on the trim code first sweeps the 16 codes and takes the code whose peak lies nearest 2 MHz.
 
 ## Pins
 
@@ -40,11 +40,11 @@ Every figure names its source and the run that made it:
 | Temperature | -40 to 105 C | specification |
 | Source at each input pin | 20 uA DC delivered net into the pin, 200 kohm and 0.5 pF | bench fixture |
 | Load at each output pin | 1 pF to ground | bench fixture |
-| Input pin voltage | 1.37 V at tt (pin_v), 1.13 to 1.39 V over the corners and crossings, where the mixer's output must still be saturated | extracted, sign-off run; schematic, `make crossings` |
-| Output common mode | vcm: 0.34 V at tt, 0.22 V at slow, 0.46 V at fast | schematic, gm bench of the sign-off run |
+| Input pin voltage | 1.40 V at tt (pin_v), 1.15 to 1.58 V over the corners and crossings, where the mixer's output must still be saturated | extracted, sign-off run and `make crossings` |
+| Output common mode | vcm: 0.38 V at tt, 0.25 V at slow, 0.49 V at fast | schematic, gm bench (doc/headroom.md) |
 | Transimpedance | (v(oip) - v(oin)) / i, with i the mixed-mode input current (i(iip) - i(iin))/2 | definition |
-| Signal for 100 mV differential peak at the output | 1.06 uA mixed-mode at tt | extracted, im3 bench |
-| Supply current | 349 uA at 1.8 V, 27 C, code 7 | extracted, idd bench of the sign-off run |
+| Signal for 100 mV differential peak at the output | 1.05 uA mixed-mode at tt, 1.32 to 1.39 uA at slow | extracted, im3 bench of the sign-off run |
+| Supply current | 235 uA at 1.8 V, 27 C, at code 7, the code that tt trims to | extracted, idd bench of the sign-off run |
 
 The corners of the sign-off are tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, R and C high) and fast (ff, 1.98 V, 105 C, R and C low).
 
@@ -54,58 +54,60 @@ From the sign-off run, extracted, after trim. The margin is the distance to the 
 
 | Row | Limit | tt | slow | fast | Least margin |
 | --- | --- | --- | --- | --- | --- |
-| Centre frequency (fc) | 1.9 to 2.1 MHz | 2.013 | 1.975 | 1.976 | 75 kHz |
-| Image rejection, 1.5 to 2.5 MHz (irr_band) | at least 40 dB | 45.9 | 44.4 | 47.9 | 4.4 dB |
-| Gain at 2 MHz less gain at 3 MHz (att_3m) | at least 12 dB | 15.6 | 15.7 | 18.6 | 3.6 dB |
-| Peak transimpedance (main_gain) | 94 to 106 dBohm | 99.6 | 96.3 | 101.5 | 2.3 dB |
-| IM3, two 100 mV tones at 1.95 and 2.05 MHz (im3) | at most -35 dBc | -37.9 | -25.1 | | -9.9 dB (missed at slow) |
-| Supply current, code 7 (idd) | at most 450 uA | 349 | | | 101 uA |
-| Image rejection of a 2 MHz tone after power-up, trim register in the run (main_tt) | at least 30 dB | 53.2 | | | 23.2 dB |
-| Worst phase margin of the six CMFB loops (cmfb_pm) | at least 45 deg | 70.9 | 85.9 | 61.1 | 16.1 deg |
+| Centre frequency (fc) | 1.9 to 2.1 MHz | 1.963 | 2.020 | 1.995 | 63 kHz |
+| Image rejection, 1.5 to 2.5 MHz (irr_band) | at least 40 dB | 47.1 | 44.6 | 46.4 | 4.6 dB |
+| Gain at 2 MHz less gain at 3 MHz (att_3m) | at least 12 dB | 18.6 | 14.5 | 17.1 | 2.5 dB |
+| Peak transimpedance (main_gain) | 94 to 106 dBohm | 99.6 | 97.4 | 100.6 | 3.4 dB |
+| IM3, two 100 mV tones at 1.95 and 2.05 MHz (im3) | at most -35 dBc | -44.4 | -28.3 | | -6.7 dB (missed at slow) |
+| Supply current at the code tt trims to (idd) | at most 450 uA | 235 | | | 215 uA |
+| Image rejection of a 2 MHz tone after power-up, trim register in the run (main_tt) | at least 30 dB | 52.7 | | | 22.7 dB |
+| Worst phase margin of the six CMFB loops (cmfb_pm) | at least 45 deg | 66.3 | 76.2 | 65.7 | 20.7 deg |
 | Bias current after a fast and a slow supply ramp (startup) | at least 1 uA | 4.51 | 3.10 | 6.44 | 2.10 uA |
-| Model against transistors, centre frequency (model_fc) | at most 3 % | 0.14 | 0.21 | 1.57 | 1.43 % |
-| Model against transistors, passband gain (model_gain) | at most 0.5 dB | 0.045 | 0.035 | 0.14 | 0.36 dB |
-| Input-referred noise at 2 MHz (noise_stretch, stretch) | at most 5 pA/rtHz | 6.49 | 7.00 | 6.26 | -1.26 pA/rtHz (missed) |
-| Trim code picked | | 8 | 14 | 2 | |
+| Model against transistors, centre frequency (model_fc) | at most 3 % | 0.40 | 0.81 | 1.88 | 1.12 % |
+| Model against transistors, passband gain (model_gain) | at most 0.5 dB | 0.12 | 0.10 | 0.24 | 0.26 dB |
+| Input-referred noise at 2 MHz (noise_stretch, stretch) | at most 5 pA/rtHz | 5.43 | 5.46 | 5.66 | -0.66 pA/rtHz (missed) |
+| Trim code picked | | 7 | 13 | 3 | |
 
 | Row | Limit | Figure | Source |
 | --- | --- | --- | --- |
-| Image rejection at 2 MHz, worst of 30 mismatch samples at tt (irr_mismatch) | at least 30 dB | 43.6 dB | extracted, sign-off run |
-| The same against the stretch goal (irr_mismatch_stretch) | at least 36 dB | 43.6 dB | extracted, sign-off run |
+| Image rejection at 2 MHz, worst of 30 mismatch samples at tt (irr_mismatch) | at least 30 dB | 44.0 dB | extracted, sign-off run |
+| The same against the stretch goal (irr_mismatch_stretch) | at least 36 dB | 44.0 dB | extracted, sign-off run |
 | Failed checks of the register's testbench (logic_bench) | 0 | 0 of 13,625 | RTL, sign-off run |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | RTL, sign-off run |
 | Worst setup or hold slack, slow and fast, 5% derate (flow_slack) | at least 0 ns | 0.141 ns | flow, sign-off run |
 | Routing violations (flow_violations) | 0 | 0 | flow, sign-off run |
 
-IM3 at slow misses its row after three recorded attempts (doc/headroom.md), and the noise misses its stretch goal at every corner. Both stand in signoff/pending or as stretch rows.
+IM3 at slow misses its row after three recorded attempts on the cell of this revision (doc/headroom.md), and the noise misses its stretch goal at every corner. Both stand in signoff/pending or as stretch rows.
 
 doc/response.png shows the signal and image transimpedance of the I output at the three corners, and doc/rejection.png the image rejection over the channel (`make plots`, extracted).
 
 ## Crossings
 
-`make crossings` runs the blocks' shortest benches and the ac bench at six crossings of the specification's ranges (doc/crossings.md, schematic, revision c57497e-dirty). Every row that those runs measure is met at all six but one. At ff, 1.62 V, 105 C with R and C high the trim reaches its last code and the peak transimpedance is 92.3 dBohm against 94 dBohm. That case is listed in signoff/pending. The least margins over the crossings are 41.3 dB of image rejection (ff, 1.62 V, 105 C, R and C high), 13.8 dB of attenuation at 3 MHz (ss, 1.62 V, -40 C, R and C low), 52.8 degrees of CMFB phase margin and 3.2 uA of start-up current (both at ss, 1.98 V, -40 C, R and C high).
+`make crossings` runs the blocks' shortest benches and the ac bench at ten crossings of the specification's ranges, among them sf and fs at 1.62 V, -40 C and 105 C with R and C high (doc/crossings.md, extracted pole 1, on the circuit of revision 52b71f5). Every row that those runs measure is met at all ten, and the trim picks codes 4 to 13, so none reaches an end of the range. The least margins over the crossings are 44.0 dB of image rejection (ss, 1.62 V, -40 C, R and C low), 13.4 dB of attenuation at 3 MHz (ff, 1.62 V, 105 C, R and C low), 97.2 dBohm of transimpedance (sf, 1.62 V, 105 C, R and C high), 52.1 degrees of CMFB phase margin (ss, 1.98 V, -40 C, R and C high) and 2.9 uA of start-up current (sf, 1.62 V, -40 C, R and C high). At tt with R and C low, the ac bench at the fixed code 15 could not measure the band, because the response there does not fall 3 dB within the 4 MHz sweep; the trim never picks that code there (code 4).
 
 ## Mixer current
 
-The mixer's DC current may move by 20% either way with little effect (`make mixer-current`, extracted, ac bench at tt; the 20 uA column is from the sign-off run):
+The mixer's DC current may move by 20% either way with little effect (`make mixer-current`, extracted, ac bench at tt, revision 52b71f5; the 20 uA column is from the sign-off run):
 
 | Mixer current into each pin | 16 uA | 20 uA | 24 uA |
 | --- | --- | --- | --- |
-| Trim code | 8 | 8 | 8 |
-| Centre frequency | 2.017 MHz | 2.013 MHz | 2.009 MHz |
-| Peak transimpedance | 99.68 dBohm | 99.61 dBohm | 99.54 dBohm |
-| Image rejection, 1.5 to 2.5 MHz | 46.0 dB | 45.9 dB | 45.8 dB |
-| Node 1 common-mode offset from vcm | -1.34 mV | -1.11 mV | -0.91 mV |
+| Trim code | 7 | 7 | 7 |
+| Centre frequency | 1.969 MHz | 1.963 MHz | 1.958 MHz |
+| Peak transimpedance | 99.71 dBohm | 99.62 dBohm | 99.53 dBohm |
+| Image rejection, 1.5 to 2.5 MHz | 47.2 dB | 47.1 dB | 47.0 dB |
+| Node 1 common-mode offset from vcm | -1.77 mV | -1.63 mV | -1.50 mV |
+
+Every folded source of node 1 is on its CMFB line, so a 20% change of the mixer's current (4 uA) is shared by the 6.2 cell loads and 6.75 folded sources on that line, 0.31 uA each, 14% of IB at tt.
 
 ## Well bias
 
-The cells' input and triode devices sit in an n-well on vnw, forward biased by about half their VSG: 0.58 V at slow, 0.52 V at tt and 0.38 V at fast (schematic, gm bench, well_forward_v). The junctions then draw 0.02 uA in all at slow, 0.32 uA at tt, 0.98 uA at fast and 1.28 uA at ff, 1.62 V, 105 C with R and C high (schematic, operating points of the whole filter with the trimmed codes 14, 8, 2 and 13). This current comes from the cells' own sources, about 1% of IB at the hot crossing.
+The cells' input and triode devices sit in an n-well on vnw, forward biased by about half their VSG: 0.55 V at slow, 0.48 V at tt and 0.35 V at fast (schematic, gm bench, well_forward_v). The current that the wells return through the well divider (well_ua, ac bench) is 0.21 uA at tt and 0.89 uA at fast in the sign-off run, and 0.79 to 1.20 uA at the 105 C crossings (`make crossings`), under 0.5% of the 235 uA supply current. The vertical PNP of the forward-biased source junctions, whose collector is the substrate, is not in the kit's pfet_01v8 model, so the substrate current has not been simulated.
 
 ## Mismatch
 
-From the 30 fixed-seed samples at tt of the sign-off run (extracted, doc/mismatch.md), the worst image rejection at 2 MHz is 43.6 dB against the 30 dB row. Over 1.5 to 2.5 MHz the least of the samples is 39.2 dB, so the 40 dB of the nominal row irr_band is not held by every sample. The node common-mode offsets from vcm have a sigma of 8.4 mV over all six nodes and reach 27 mV.
+From the 30 fixed-seed samples at tt of the sign-off run (extracted, doc/mismatch.md), the worst image rejection at 2 MHz is 44.0 dB against the 30 dB row. Over 1.5 to 2.5 MHz the least of the samples is 39.7 dB, so the 40 dB of the nominal row irr_band is not held by every sample. The node common-mode offsets from vcm have a sigma of 7.6 mV over all six nodes and reach 24 mV.
 
-The model gives the distribution over 1000 fixed-seed samples at tt (`make model-mismatch`, doc/model_mismatch.md, histogram in doc/model_mismatch.png). The spread of the blocks comes from 30 samples of four cells and four MIM capacitors (schematic): 0.90% in g and 0.048% for a C1 half.
+The model gives the distribution over 1000 fixed-seed samples at tt (`make model-mismatch`, doc/model_mismatch.md, histogram in doc/model_mismatch.png). That record and the model sweeps below were made on revision 5821894, with the narrower cell of the first drawn revision, and have not been made again for this one. The spread of the blocks comes from 30 samples of four cells and four MIM capacitors (schematic): 0.90% in g and 0.048% for a C1 half.
 
 | Model, 1000 samples at tt | Mean | Sigma | Worst | At least 30 / 36 / 40 dB |
 | --- | --- | --- | --- | --- |
@@ -118,20 +120,20 @@ An I/Q error at the filter's input adds its own image. With 1% of gain error the
 
 The input-referred noise is the density of one input pair's mixed-mode current (i(iip) - i(iin))/2, with the I and Q pairs noisy and independent. It is the I output's noise at 2 MHz divided by sqrt(|Z_II|^2 + |Z_QI|^2), where Z_II and Z_QI are the transimpedances from the I pair and from the Q pair to the I output. The mixer's 200 kohm is noiseless in the bench, so the figure is the filter's own.
 
-| Noise bench, extracted, sign-off run | tt (code 8) | slow (code 14) | fast (code 2) |
+| Noise bench, extracted, sign-off run | tt (code 7) | slow (code 13) | fast (code 3) |
 | --- | --- | --- | --- |
-| Input-referred noise at 2 MHz | 6.49 pA/rtHz | 7.00 pA/rtHz | 6.26 pA/rtHz |
-| Z_II, Z_QI | 47.8, 47.8 kohm | 32.6, 32.6 kohm | 59.2, 59.2 kohm |
+| Input-referred noise at 2 MHz | 5.43 pA/rtHz | 5.46 pA/rtHz | 5.66 pA/rtHz |
+| Z_II, Z_QI | 47.8, 47.9 kohm | 37.1, 37.1 kohm | 53.5, 53.4 kohm |
 
 ## Linearity
 
-IM3 of two 100 mV tones at 1.95 and 2.05 MHz is -37.9 dBc at tt and -25.1 dBc at slow (extracted, sign-off run). Over 10 mismatch samples at slow it lies between -18.9 and -26.7 dBc (doc/im3_mismatch.md). doc/headroom.md gives the cause: at slow every source and load stays within 3 to 70 mV of saturation over the swing.
+IM3 of two 100 mV tones at 1.95 and 2.05 MHz is -44.4 dBc at tt and -28.3 dBc at slow (extracted, sign-off run). Under mismatch at slow (10 fixed-seed samples, doc/im3_mismatch.md from `make im3-mismatch` on revision a6cceb6) IM3 lies between -28.8 and -26.7 dBc at trim codes 12 and 13. doc/headroom.md gives the budget and the attempts: at slow every load keeps 87 mV or more above VDSAT and no load's gds passes 0.72 uS over the swing, yet the loads' conductance over the swing, the common-mode ripple at the 100 kHz beat and the cells' own distortion together still leave the row 6.7 dB short.
 
 ## Trim
 
-The code scales the cell current geometrically, IB = 0.40 I0 4^(code/15), so each step moves g by about 4.7% and the centre frequency by the same share. At tt the model's sweep over the codes gives g from 3.30 to 6.78 uS and a centre frequency from 1.40 to 2.70 MHz, -31% to +34% of that at code 8 (model, `make model-sweeps`, doc/model_sweeps.md). The DAC spans a current ratio of 3.9 with steps of 8.4 to 10.4% in IB (schematic, doc/bias.md). doc/trim.png shows the centre frequency of the transistors against the code at tt (extracted, `make plots`).
+The code scales the cell current geometrically, IB = 0.26 I0 4^(code/15), so each step moves g by 5 to 6% and the centre frequency by the same share. The DAC spans a current ratio of 3.84 to 3.98 with steps of 8.4 to 10.4% in IB (schematic, dac bench, doc/bias.md). The model's sweep over the codes (doc/model_sweeps.md) was made on revision 5821894 and has not been made again. doc/trim.png shows the centre frequency of the transistors against the code at tt (extracted, `make plots`).
 
-At power-up the register resets to code 7. The tran bench writes the trimmed code over the bus at 3.05 us, during the 5 us supply ramp. The register's outputs drive the pins through the kit's sky130_fd_sc_hd buf_1 on the ramping supply, so a high pin follows vdd and is within 10% of its final level from 4.5 us (write_settled_us; RTL in ngspice through d_cosim, tran bench of the sign-off run).
+At power-up the register resets to code 7, the code that tt trims to. The tran bench writes the trimmed code over the bus at 3.05 us, during the 5 us supply ramp. The register's outputs drive the pins through the kit's sky130_fd_sc_hd buf_1 on the ramping supply, so a high pin follows vdd and is within 10% of its final level from 4.5 us (write_settled_us; RTL in ngspice through d_cosim, tran bench of the sign-off run).
 
 ## Trim register
 
@@ -146,16 +148,16 @@ At power-up the register resets to code 7. The tran bench writes the trimmed cod
 
 | Block | Figures | Source | Note |
 | --- | --- | --- | --- |
-| bif_gm | g 4.86 uS at IB 3.68 uA, phase 0.11 deg at 2 MHz, two-tone IM3 -60 dBc at tt | schematic, gm bench | doc/gm_cell.md |
-| bif_bias | I0 4.51 uA at tt, DAC range 3.9, steps 8.4 to 10.4% in IB | schematic, startup and dac benches | doc/bias.md |
-| bif_cmfb | six loops, phase margin 61 to 88 deg over the corners and 53 to 90 deg over the crossings | extracted, cmfb bench; schematic, crossings | doc/failure_cmfb_loop.md |
-| bif_receiver | common-gate PMOS on each pin, 3.67 folded sources on I0 and one on the node 1 CMFB line | schematic | doc/failure_fixture_current.md |
-| bif_pole1 | drawn core, 403.5 by 205.2 um (82,782 um2), DRC and LVS clean | layout, `signoff run signoff/bif_pole1.toml` | doc/layout_pole1.md, doc/layout_pole1.png |
+| bif_gm | g 4.88 uS at IB 2.25 uA, phase 0.06 deg at 2 MHz, two-tone IM3 -58.8 dBc at tt (-66.8 dBc at slow) | schematic, gm bench (doc/headroom.md) | doc/gm_cell.md |
+| bif_bias | I0 4.51 uA at tt, DAC range 3.89, steps 8.4 to 10.1% in IB at tt | schematic, startup and dac benches | doc/bias.md |
+| bif_cmfb | six loops, phase margin 66 to 76 deg over the corners and 52 to 87 deg over the crossings | extracted, cmfb bench; crossings | doc/failure_cmfb_loop.md |
+| bif_receiver | common-gate PMOS on each pin carrying the whole mixer current, 6.75 folded sources on the node 1 CMFB line | schematic | doc/failure_receiver_pin_sink.md |
+| bif_pole1 | drawn core, 575.9 by 230.2 um (132,604 um2), DRC and LVS clean (176 devices) | layout, `signoff run signoff/bif_pole1.toml` | doc/layout_pole1.md, doc/layout_pole1.png |
 
 ## Limitations
 
 - IM3 at slow misses its row (doc/headroom.md).
-- The peak transimpedance misses its row at ff, 1.62 V, 105 C with R and C high, a crossing outside the sign-off corners (doc/crossings.md).
 - The noise misses its stretch goal at every corner.
+- The model records (doc/model_sweeps.md, doc/model_mismatch.md) are of the first drawn revision.
 - During the supply ramp the internal nodes rise towards vdd for a few microseconds, until the CMFB loops and their start-up followers take hold.
 - Poles 2 and 3, the bias and the receivers are not drawn, so their wiring is an estimate.
