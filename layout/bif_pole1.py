@@ -44,8 +44,33 @@ PITCH = 0.6
 SIGNAL_PITCH = 1.2       # node tracks, wider to cut their coupling
 TRUNK = 0.4
 TRUNK_PITCH = 1.2
+LANE_PITCH = 1.2
+PAD_CLEARANCE = 2.0      # capm edge to a via3 pad's centre: 1.34 from capm, 1.2 from the bottom plate
+BLOCK_GAP = 3.0
+RING_GAP = 2.0
 WIDEST_FINGER = {1: 16.0, 3: 7.2, 5: 6.0}
+BODY = {1: "vss", 3: "vnw", 5: "vdd"}
 SHIELD = "vss"
+
+# FLOORPLAN
+# Unit rows left to right, the trunk channel between the fourth and fifth column. The lower row is the
+# upper one mirrored in y, with the cell of the other channel and the same group in each column.
+UPPER_UNITS = ["xcouple_i1", "xterm_i", "xcouple_i3", "xtrim_i1", "xtrim_q1", "xcouple_q3", "xterm_q", "xcouple_q1"]
+LOWER_UNITS = ["xcouple_q2", "xmain_q2", "xcouple_q4", "xtrim_q2", "xtrim_i2", "xcouple_i4", "xmain_i2", "xcouple_i2"]
+
+# Amplifier rows: each bif_cmfb as two half-columns, a above the unit rows and b below them.
+UPPER_CMFB = [("xcmfb_i", "a"), ("xcmfb_q", "a")]
+LOWER_CMFB = [("xcmfb_q", "b"), ("xcmfb_i", "b")]
+
+# Capacitor quads, [row nearer the array, row beyond the lanes], left to right
+C1_QUAD = [["xcap_q1b", "xcap_i1b"], ["xcap_i1a", "xcap_q1a"]]
+BALLAST_QUAD = [["xcm_ip", "xcm_qp"], ["xcm_qn", "xcm_in"]]
+LANES = ["vss", "n1ip", "n1in", "vss", "n1qp", "n1qn", "vss"]
+
+# Trunks of the I side from the axis outward. The Q side is their mirror, and vss runs on the axis.
+CHANNEL = ["n1ip", "n1in", "vdd", "n2ip", "n2in", "vbp", "vctl_i", "cmfb_i", "xcmfb_i_sumx", "vcm", "vnw"]
+
+PORTS = "n1ip n1in n1qp n1qn n2ip n2in n2qp n2qn vbp vnw vcm vctl_i vctl_q cmfb_i cmfb_q vdd vss".split()
 
 
 def snap(value):
@@ -53,7 +78,6 @@ def snap(value):
 
 
 def nanometres(value):
-    """Database units on the kit's 5 nm grid."""
     return round(value * 200) * 5
 
 
@@ -61,14 +85,29 @@ def centre(a, b):
     return snap((a + b) / 2)
 
 
+# NET NAMES
+def other_channel(net):
+    """n1ip gives n1qp, vctl_i vctl_q, xcmfb_i_sumx xcmfb_q_sumx; a bias net stays."""
+    swap = {"i": "q", "q": "i"}
+    node = re.fullmatch(r"(n[12])([iq])([pn])", net)
+    if node:
+        return node[1] + swap[node[2]] + node[3]
+    return re.sub(r"_([iq])(?=_|$)", lambda match: "_" + swap[match[1]], net)
+
+
+def other_polarity(net):
+    """The other side of a node: n1ip gives n1in; any other net stays."""
+    node = re.fullmatch(r"(n[12][iq])([pn])", net)
+    return node[1] + {"p": "n", "n": "p"}[node[2]] if node else net
+
+
 # NETLIST
 def read_subckts(*names):
     """Devices and ports of each subcircuit, read from ip/."""
     subckts = {}
     for name in names:
-        text = (ROOT / "ip" / f"{name}.sp").read_text()
         lines = []
-        for raw in text.splitlines():
+        for raw in (ROOT / "ip" / f"{name}.sp").read_text().splitlines():
             if raw.startswith("+") and lines:
                 lines[-1] += " " + raw[1:]
             else:
@@ -105,18 +144,15 @@ class Shapes:
         self.vias = {}          # y -> x of every via1 on a track at y
 
     def box(self, layer, x1, y1, x2, y2):
-        index = self.layout.layer(*layer)
         left, right = sorted(nanometres(value) for value in (x1, x2))
         bottom, top = sorted(nanometres(value) for value in (y1, y2))
-        self.cell.shapes(index).insert(db.Box(left, bottom, right, top))
+        self.cell.shapes(self.layout.layer(*layer)).insert(db.Box(left, bottom, right, top))
 
     def square(self, layer, x, y, size):
-        half = size / 2
-        self.box(layer, x - half, y - half, x + half, y + half)
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
     def label(self, layer, x, y, text):
-        index = self.layout.layer(*layer)
-        self.cell.shapes(index).insert(db.Text(text, db.Trans(nanometres(x), nanometres(y))))
+        self.cell.shapes(self.layout.layer(*layer)).insert(db.Text(text, db.Trans(nanometres(x), nanometres(y))))
 
     def via1(self, x, y):
         """A via1 on a track, unless a strip of the same net already lands there and overlaps this one."""
@@ -174,41 +210,41 @@ def fingers(device, band):
 
 
 def single(devices, name, band, gate_side, drain_first=True):
-    device = devices[name]
-    drain, gate, source = device["nodes"][:3]
-    count, width = fingers(device, band)
+    drain, gate, source = devices[name]["nodes"][:3]
+    count, width = fingers(devices[name], band)
     ends = [drain, source] if drain_first else [source, drain]
-    regions = [ends[i % 2] for i in range(count + 1)]
-    return Strip(width, device["l"], regions, [gate] * count, gate_side)
+    return Strip(width, devices[name]["l"], [ends[i % 2] for i in range(count + 1)], [gate] * count, gate_side)
 
 
-def pair(devices, first, second, band, gate_side, common=None):
-    """Two devices on a shared node, fingers in ABBA order where there are several."""
+def pair(devices, first, second, band, gate_side):
+    """Two devices on a shared node with coincident centroids.
+
+    A multiple of four fingers each is drawn AABBBBAA with the shared node at both ends, two each ABBA with
+    their own nodes at the ends, and one each AB about the shared node.
+    """
     a, b = devices[first], devices[second]
-    if (a["w"], a["l"]) != (b["w"], b["l"]):
+    if (a["w"], a["l"], a["nf"]) != (b["w"], b["l"], b["nf"]):
         raise SystemExit(f"{first} and {second} differ in size")
-    if common is None:
-        shared = {a["nodes"][0], a["nodes"][2]} & {b["nodes"][0], b["nodes"][2]}
-        if len(shared) != 1:
-            raise SystemExit(f"{first} and {second} share no single node")
-        common = shared.pop()
-    ends = {}
+    shared = {a["nodes"][0], a["nodes"][2]} & {b["nodes"][0], b["nodes"][2]}
+    if len(shared) != 1:
+        raise SystemExit(f"{first} and {second} share no single node")
+    common = shared.pop()
+    ends = {"c": common}
     for key, device in (("a", a), ("b", b)):
         drain, _, source = device["nodes"][:3]
-        if common not in (drain, source):
-            raise SystemExit(f"{first} and {second} do not share {common}")
         ends[key] = source if drain == common else drain
     count, width = fingers(a, band)
-    if count % 2 == 0:
-        tokens = ["c"]
-        for i in range(count):
-            tokens += ["a" if i % 4 in (0, 3) else "b", "c"]
+    if count % 4 == 0:
+        tokens = ["c"] + [token for letter in "abba" * (count // 4) for token in (letter, "c")]
+    elif count % 2 == 0:
+        tokens = ["c" if i % 2 else "ab"[(i // 2) % 2] for i in range(2 * count + 1)]
+    elif count == 1:
+        tokens = ["a", "c", "b"]
     else:
-        tokens = ["a" if i % 2 == 0 else "c" for i in range(count + 1)]
-        tokens += ["b" if i % 2 == 0 else "c" for i in range(count)]
-    gates = [{"a": a, "b": b}[left if left != "c" else right]["nodes"][1] for left, right in zip(tokens, tokens[1:])]
-    regions = [common if token == "c" else ends[token] for token in tokens]
-    return Strip(width, a["l"], regions, gates, gate_side)
+        raise SystemExit(f"{first} and {second} have an odd number of fingers")
+    gates = [devices[{"a": first, "b": second}[left if left != "c" else right]]["nodes"][1]
+             for left, right in zip(tokens, tokens[1:])]
+    return Strip(width, a["l"], [ends[token] for token in tokens], gates, gate_side)
 
 
 def antiparallel(devices, first, second, band, gate_side):
@@ -240,9 +276,29 @@ def chain(devices, names, ports, gate_side):
     for device in devices.values():
         for node in set(device["nodes"][:3]):
             touching[node] = touching.get(node, 0) + 1
-    regions = [regions[0]] + [None if node not in ports and touching[node] == 2 else node
-                              for node in regions[1:-1]] + [regions[-1]]
-    return Strip(first["w"], first["l"], regions, gates, gate_side)
+    inner = [None if node not in ports and touching[node] == 2 else node for node in regions[1:-1]]
+    return Strip(first["w"], first["l"], [regions[0]] + inner + [regions[-1]], gates, gate_side)
+
+
+def with_dummies(strips, band):
+    """A dummy finger of its neighbour's size at both ends of a band, gate, source and drain on the body.
+
+    Where the strip ends on the body net the dummy shares that diffusion, at the finger pitch. Elsewhere it
+    stands a strip gap away, as the next strip does, so that no signal node carries its gate.
+    """
+    body = BODY[band]
+    gate_side = "bottom" if band == 1 else "top"
+    strips = list(strips)
+    for end in (0, -1):
+        strip = strips[end]
+        if strip.regions[end] == body:
+            regions = [body] + strip.regions if end == 0 else strip.regions + [body]
+            gates = [body] + strip.gates if end == 0 else strip.gates + [body]
+            strips[end] = Strip(strip.width, strip.length, regions, gates, strip.gate_side)
+        else:
+            dummy = Strip(strip.width, strip.length, [body, body], [body], gate_side)
+            strips = [dummy] + strips if end == 0 else strips + [dummy]
+    return strips
 
 
 # CELL PLANS
@@ -253,26 +309,22 @@ TAPS = {1: [("bottom", "vss"), ("top", "vss")], 3: [("top", "vnw")], 5: [("top",
 class Plan:
     """A column of three device bands (1 nmos, 3 vnw pmos, 5 vdd pmos) between four track bands."""
 
-    def __init__(self, name, ports, strips, sides, taps):
+    def __init__(self, name, ports, strips, sides, devices=(), dummies=True):
         self.name = name
         self.ports = ports
-        self.strips = strips        # band -> strips
+        self.devices = sorted(devices)
+        self.strips = {band: with_dummies(s, band) if dummies else s for band, s in strips.items()}
         self.sides = sides          # band -> net -> side its contacts leave by
-        self.taps = taps            # band -> [(side, net)]
+        self.taps = TAPS
 
     def accesses(self):
         """(net, band, side) of every contact, gate and tap that leaves a device band."""
         found = []
         for band, strips in self.strips.items():
             for strip in strips:
-                for net in strip.regions:
-                    if net is not None:
-                        found.append((net, band, self.sides[band][net]))
-                for net in strip.gates:
-                    found.append((net, band, strip.gate_side))
-            for side, net in self.taps[band]:
-                if not self.tap_crossed(band, side, net):
-                    found.append((net, band, side))
+                found += [(net, band, self.sides[band][net]) for net in strip.regions if net is not None]
+                found += [(net, band, strip.gate_side) for net in strip.gates]
+            found += [(net, band, side) for side, net in self.taps[band] if not self.tap_crossed(band, side, net)]
         return found
 
     def tap_crossed(self, band, side, net):
@@ -281,8 +333,8 @@ class Plan:
 
 
 def track_band(band, side):
-    """The track band that a contact leaving a device band reaches, and the group there."""
-    return (band + 1, "low") if side == "top" else (band - 1, "high")
+    """The track band that a contact leaving a device band by side reaches."""
+    return band + 1 if side == "top" else band - 1
 
 
 def gm_plan(subckts, name):
@@ -295,65 +347,60 @@ def gm_plan(subckts, name):
         5: [pair(devices, "xsource_p", "xsource_n", 5, "top")],
     }
     sides = {1: {"outp": "top", "outn": "top", "vss": "bottom"},
-             3: {"outp": "bottom", "outn": "bottom", "s1": "top", "s2": "top"},
+             3: {"outp": "bottom", "outn": "bottom", "s1": "top", "s2": "top", "vnw": "top"},
              5: {"s1": "bottom", "s2": "bottom", "vdd": "top"}}
-    return Plan(name, subckts[name]["ports"], strips, sides, TAPS)
+    names = [f"x{kind}_{side}" for kind in ("load", "input", "triode", "source") for side in "pn"]
+    return Plan(name, subckts[name]["ports"], strips, sides, names)
 
 
-def cmfb_plan(subckts):
+def cmfb_half_plan(subckts, half):
+    """Half a of bif_cmfb (the outp side and the input of the mirror) or half b; sumx joins the two."""
     devices = subckts["bif_cmfb"]["devices"]
-    ports = subckts["bif_cmfb"]["ports"]
+    ports = subckts["bif_cmfb"]["ports"] + ["sumx"]
+    degeneration = [f"xdegen_{half}{pair}{end}" for pair in "12" for end in "ab"]
+    mirror, rescue = ("xmirror_in", "xrescue_p") if half == "a" else ("xmirror_out", "xrescue_n")
     strips = {
-        1: [pair(devices, "xrescue_p", "xrescue_n", 1, "top", common="vctl"),
-            pair(devices, "xmirror_in", "xmirror_out", 1, "top")],
-        3: [chain(devices, ["xdegen_a1a", "xdegen_a1b", "xdegen_a2a", "xdegen_a2b"], ports, "bottom"),
-            pair(devices, "xsense_a1", "xsense_b1", 3, "bottom"),
-            pair(devices, "xsense_a2", "xsense_b2", 3, "bottom"),
-            chain(devices, ["xdegen_b1a", "xdegen_b1b", "xdegen_b2a", "xdegen_b2b"], ports, "bottom")],
-        5: [pair(devices, "xtail_a1", "xtail_a2", 5, "top"),
-            pair(devices, "xtail_b1", "xtail_b2", 5, "top")],
+        1: [single(devices, mirror, 1, "top", drain_first=False), single(devices, rescue, 1, "top")],
+        3: [chain(devices, degeneration, ports, "bottom"),
+            single(devices, f"xsense_{half}1", 3, "bottom"),
+            single(devices, f"xsense_{half}2", 3, "bottom", drain_first=False)],
+        5: [pair(devices, f"xtail_{half}1", f"xtail_{half}2", 5, "top")],
     }
     sides = {1: {"sumx": "top", "vctl": "top", "vss": "bottom", "vdd": "bottom"},
-             3: {"sa1": "top", "sa2": "top", "sb1": "top", "sb2": "top", "sumx": "bottom", "vctl": "bottom"},
-             5: {"sa1": "bottom", "sa2": "bottom", "sb1": "bottom", "sb2": "bottom", "vdd": "top"}}
-    return Plan("bif_cmfb", subckts["bif_cmfb"]["ports"], strips, sides, TAPS)
+             3: {f"s{half}1": "top", f"s{half}2": "top", "sumx": "bottom", "vctl": "bottom", "vnw": "top"},
+             5: {f"s{half}1": "bottom", f"s{half}2": "bottom", "vdd": "top"}}
+    names = degeneration + [mirror, rescue] + [f"x{kind}_{half}{i}" for kind in ("sense", "tail") for i in "12"]
+    return Plan(f"bif_cmfb_{half}", ports, strips, sides, names)
 
 
 def dummy_plan(name, template):
-    """One finger per band, every terminal on the band's body net, at the size of the cell's first device there."""
-    bodies = {1: "vss", 3: "vnw", 5: "vdd"}
+    """A row's end column: one finger per band at the size of the cell's first, every terminal on the body."""
     strips = {}
-    for band, body in bodies.items():
+    for band, body in BODY.items():
         reference = template.strips[band][0]
-        gate_side = "bottom" if band == 1 else "top"
-        strips[band] = [Strip(reference.width, reference.length, [body, body], [body], gate_side)]
-    sides = {band: {body: ("bottom" if band == 1 else "top")} for band, body in bodies.items()}
-    return Plan(name, list(bodies.values()), strips, sides, TAPS)
+        strips[band] = [Strip(reference.width, reference.length, [body, body], [body],
+                              "bottom" if band == 1 else "top")]
+    sides = {band: {body: ("bottom" if band == 1 else "top")} for band, body in BODY.items()}
+    return Plan(name, list(BODY.values()), strips, sides, dummies=False)
 
 
 # ROW GEOMETRY
-SIGNAL_CLASSES = [("vctl_i", "cmfb_i"), ("vctl_q", "cmfb_q"), ("vcm",), ("n1ip", "n1in"), ("n1qp", "n1qn"),
-                  ("n2ip", "n2in"), ("n2qp", "n2qn")]
+# The two node 1 lines of one channel stand either side of the other channel's pair, so that the I and Q
+# lines of a row lie at the same mean height: the term cells' inputs are node 1 and the main cells' node 2,
+# and the strips of one channel would otherwise be longer in sum.
+SIGNAL_CLASSES = [("vctl_i", "cmfb_i"), ("vctl_q", "cmfb_q"), ("vcm",), ("n1ip",), ("n1qp", "n1qn"), ("n1in",),
+                  ("n2ip", "n2in"), ("n2qp", "n2qn"), ("xcmfb_i_sumx",), ("xcmfb_q_sumx",)]
 ORDER = [net for group in SIGNAL_CLASSES for net in group] + ["vnw", "vss", "vdd", "vbp"]
 
 
-def twin(net):
-    """The name shared by a net and its twin in the other channel (n1ip and n1qp give n1p)."""
-    return re.sub(r"^(n[12])[iq]", r"\1", re.sub(r"_[iq]$", "", net))
-
-
 def signal_class(net):
-    for index, group in enumerate(SIGNAL_CLASSES):
-        if net in group:
-            return index
-    return None
+    return next((index for index, group in enumerate(SIGNAL_CLASSES) if net in group), None)
 
 
 def shielded(nets):
     """Global tracks in a fixed order, with a vss track between any two classes of signal."""
-    ordered = sorted(set(nets), key=ORDER.index)
     result = []
-    for net in ordered:
+    for net in sorted(set(nets), key=ORDER.index):
         if result and signal_class(net) is not None and signal_class(result[-1]) is not None \
                 and signal_class(net) != signal_class(result[-1]):
             result.append(SHIELD)
@@ -362,65 +409,48 @@ def shielded(nets):
 
 
 class Row:
-    """Band heights and track positions shared by every column of one row."""
+    """Band heights and track positions shared by every column of one kind of row.
+
+    Each track band serves the device bands on both sides with one set of tracks, local nets below the
+    block's nets, which holds while no strip coming up lies within 0.5 um of one coming down with another net.
+    """
 
     def __init__(self, plans, global_nets):
         self.plans = plans
         self.diff_bottom = {}
         self.band_bottom = {}
         self.band_top = {}
-        self.tracks = {}            # (band, group) -> list of global net names in order, bottom up
-        self.local_slots = {}       # (band, group) -> number of local tracks
-        self.y_global = {}          # (band, group, net) -> [y], a shield net can have several
-        self.y_local = {}           # (band, group, slot) -> y
-
-        for band in (0, 2, 4, 6):
-            for group in ("low", "high"):
-                self.tracks[(band, group)] = []
-                self.local_slots[(band, group)] = 0
-        for (band, group), nets in global_nets.items():
-            self.tracks[(band, group)] = shielded(nets)
-        self.merged = {band for band in (2, 4) if self.mergeable(band)}
+        self.tracks = {band: shielded(global_nets.get(band, ())) for band in (0, 2, 4, 6)}
+        self.local_slots = {band: max(len(local_nets(plan).get(band, ())) for plan in plans) for band in (0, 2, 4, 6)}
+        self.y_global = {}          # (band, net) -> [y], a shield net can have several
+        self.y_local = {}           # (band, slot) -> y
         for plan in plans:
-            for key, nets in local_groups(plan, self.merged).items():
-                self.local_slots[key] = max(self.local_slots[key], len(nets))
-        for band in self.merged:
-            nets = global_nets.get((band, "low"), set()) | global_nets.get((band, "high"), set())
-            self.tracks[(band, "low")] = shielded(nets)
-            self.tracks[(band, "high")] = []
-        for band in (2, 4):
-            low, high = self.tracks[(band, "low")], self.tracks[(band, "high")]
-            if low and high and signal_class(low[-1]) is not None and signal_class(high[0]) is not None:
-                self.tracks[(band, "low")] = low + [SHIELD]
+            for band in (2, 4):
+                for x_up, net_up in exits(plan, band - 1, "top"):
+                    for x_down, net_down in exits(plan, band + 1, "bottom"):
+                        apart = abs(x_up - x_down)
+                        if apart < 0.5 and not (net_up == net_down and apart < STRIP - 0.02):
+                            raise SystemExit(f"{plan.name}: strips of {net_up} and {net_down} meet in band {band}")
 
         y = 0.0
         for band in range(7):
             self.band_bottom[band] = snap(y)
             if band % 2 == 0:
-                y = self.place_tracks(band, y)
+                pitch = SIGNAL_PITCH if band == 2 else PITCH
+                y += 0.3 + pitch / 2
+                for slot in range(self.local_slots[band]):
+                    self.y_local[(band, slot)] = snap(y)
+                    y += pitch
+                for net in self.tracks[band]:
+                    self.y_global.setdefault((band, net), []).append(snap(y))
+                    y += pitch
+                y += 0.3 - pitch / 2
             else:
                 below, above, widest = self.zones(band)
                 self.diff_bottom[band] = snap(y + below)
                 y = y + below + widest + above
             self.band_top[band] = snap(y)
         self.height = snap(y)
-
-    def mergeable(self, band):
-        """True where one set of tracks can serve both sides of a track band.
-
-        That holds when every strip coming up lies at least 0.5 um in x from every strip coming down, or
-        carries the same net and overlaps it, so that both end on one track and share a via.
-        """
-        for plan in self.plans:
-            for x_up, net_up in exits(plan, band - 1, "top"):
-                for x_down, net_down in exits(plan, band + 1, "bottom"):
-                    apart = abs(x_up - x_down)
-                    if apart < 0.5 and not (net_up == net_down and apart < STRIP - 0.02):
-                        return False
-        return True
-
-    def group(self, band, group):
-        return "low" if band in self.merged else group
 
     def inner(self, band):
         """Heights of the gate contacts below and above the diffusions, and the widest diffusion."""
@@ -430,36 +460,13 @@ class Row:
         above = max([widest] + [strip.width + GATE_ZONE for strip in strips if strip.gate_side == "top"])
         return below, above, widest
 
-    def tap_sides(self, band):
-        sides = {tuple(side for side, _ in plan.taps[band]) for plan in self.plans}
-        if len(sides) != 1:
-            raise SystemExit(f"band {band} has taps that differ between cells")
-        return sides.pop()
-
     def zones(self, band):
         below, above, widest = self.inner(band)
-        sides = self.tap_sides(band)
+        sides = [side for side, _ in TAPS[band]]
         tap = TAP_GAP + TAP_HEIGHT
         below = below + (tap if "bottom" in sides else 0) + EDGE
         above = above - widest + (tap if "top" in sides else 0) + EDGE
         return snap(below), snap(above), widest
-
-    def place_tracks(self, band, y):
-        pitch = SIGNAL_PITCH if band == 2 else PITCH
-        y += 0.3 + pitch / 2
-        for group in ("low", "high"):
-            names = self.tracks[(band, group)]
-            slots = self.local_slots[(band, group)]
-            entries = [("global", net) for net in names]
-            locals_ = [("local", slot) for slot in range(slots)]
-            entries = locals_ + entries if group == "low" else entries + locals_[::-1]
-            for kind, key in entries:
-                if kind == "global":
-                    self.y_global.setdefault((band, group, key), []).append(snap(y))
-                else:
-                    self.y_local[(band, group, key)] = snap(y)
-                y += pitch
-        return y - pitch / 2 + 0.3
 
     def tap_y(self, band, side):
         below, above, _ = self.inner(band)
@@ -470,18 +477,13 @@ class Row:
         return snap(inner - TAP_GAP - TAP_HEIGHT), snap(inner - TAP_GAP)
 
 
-def local_groups(plan, merged):
-    """Local nets of a plan by (track band, group), in a fixed order."""
-    groups = {}
+def local_nets(plan):
+    """Nets that stay inside a column, by track band, in a fixed order."""
+    found = {}
     for net, band, side in plan.accesses():
-        if net in plan.ports:
-            continue
-        track, group = track_band(band, side)
-        key = (track, "low" if track in merged else group)
-        groups.setdefault(key, [])
-        if net not in groups[key]:
-            groups[key].append(net)
-    return {key: sorted(nets) for key, nets in groups.items()}
+        if net not in plan.ports:
+            found.setdefault(track_band(band, side), set()).add(net)
+    return {band: sorted(nets) for band, nets in found.items()}
 
 
 # DEVICES
@@ -556,80 +558,59 @@ def mos(shapes, strip, x, y0):
     return contacts, gates
 
 
-def tap(shapes, bottom, top, width, implant, crossings):
-    """A tap the width of the column, on li, with an mcon where a strip of its own net crosses it."""
-    middle = centre(bottom, top)
-    shapes.box(TAP, 0.3, bottom, width - 0.3, top)
-    shapes.box(implant, 0, bottom - 0.125, width, top + 0.125)
-    for x_cut in spread(0.3, width - 0.3, 0.17, 0.34, 0.12):
-        shapes.square(LICON, x_cut, middle, 0.17)
-    shapes.box(LI, 0.35, middle - 0.165, width - 0.35, middle + 0.165)
-    for x_cut in crossings:
-        shapes.square(MCON, x_cut, middle, 0.17)
+def tap(shapes, x1, y1, x2, y2, implant, crossings=(), metal=False):
+    """A tap on li, with an mcon where a strip of its own net crosses it, or along its length with metal."""
+    shapes.box(TAP, x1, y1, x2, y2)
+    shapes.box(implant, x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    along_x = x2 - x1 > y2 - y1
+    start, stop = (x1, x2) if along_x else (y1, y2)
+    middle = centre(y1, y2) if along_x else centre(x1, x2)
+
+    def at(position):
+        return (position, middle) if along_x else (middle, position)
+
+    for cut in spread(start, stop, 0.17, 0.34, 0.12):
+        shapes.square(LICON, *at(cut), 0.17)
+    li = (x1 + 0.05, middle - 0.165, x2 - 0.05, middle + 0.165) if along_x else \
+        (middle - 0.165, y1 + 0.05, middle + 0.165, y2 - 0.05)
+    shapes.box(LI, *li)
+    for cut in spread(start, stop, 0.17, 0.19, 0.15) if metal else crossings:
+        shapes.square(MCON, *at(cut), 0.17)
+    if metal:
+        shapes.box(MET1, *(li[0], middle - 0.16, li[2], middle + 0.16) if along_x else
+                   (middle - 0.16, li[1], middle + 0.16, li[3]))
     return middle
 
 
 # CELL DRAWING
-def band_width(plan, band):
-    strips = plan.strips[band]
-    return sum(s.extent for s in strips) + STRIP_GAP * (len(strips) - 1)
-
-
-def jumpers(plan, merged):
-    groups = local_groups(plan, merged)
-    result = {}
-    for band in (2, 4):
-        low, high = groups.get((band, "low"), []), groups.get((band, "high"), [])
-        result[band] = [net for net in low if net in high]
-    return result
-
-
-def jumper_x(plan, band, index):
-    """Jumpers stand just clear of the device bands on either side, to keep local tracks short."""
-    return snap(MARGIN + max(band_width(plan, band - 1), band_width(plan, band + 1)) + 0.9 + index * PITCH)
-
-
-def cell_width(plan, merged):
-    core = max(band_width(plan, band) for band in (1, 3, 5))
-    ends = [jumper_x(plan, band, len(nets) - 1) + MARGIN / 2
-            for band, nets in jumpers(plan, merged).items() if nets]
-    return snap(max([MARGIN + core + MARGIN] + ends))
-
-
 def draw_cell(layout, plan, row):
     """Devices, taps, wells and local tracks of one column; returns its pins on the band edges."""
     cell = layout.create_cell(plan.name)
     shapes = Shapes(layout, cell)
-    width = cell_width(plan, row.merged)
-    groups = local_groups(plan, row.merged)
-    slot_of = {key: {net: slot for slot, net in enumerate(nets)} for key, nets in groups.items()}
+    width = snap(MARGIN + max(sum(s.extent for s in plan.strips[band]) + STRIP_GAP * (len(plan.strips[band]) - 1)
+                              for band in (1, 3, 5)) + MARGIN)
+    slot_of = {band: {net: slot for slot, net in enumerate(nets)} for band, nets in local_nets(plan).items()}
     pins = []
-    vias = {}                   # (band, group, net) -> x of every via on a local track
+    vias = {}                   # (band, net) -> x of every via on a local track
 
     def reach(net, x, band, side, start):
         """A met1 strip from start to the band edge, or on to the local track and its via."""
-        track, group = track_band(band, side)
-        key = (track, row.group(track, group))
+        track = track_band(band, side)
         if net in plan.ports:
-            edge = row.band_top[band] if side == "top" else row.band_bottom[band]
-            shapes.vertical(MET1, x, start, edge)
+            shapes.vertical(MET1, x, start, row.band_top[band] if side == "top" else row.band_bottom[band])
             pins.append((net, x, band, side))
             return
-        y = row.y_local[key + (slot_of[key][net],)]
-        end = y + 0.16 if side == "top" else y - 0.16
-        shapes.vertical(MET1, x, start, end)
+        y = row.y_local[(track, slot_of[track][net])]
+        shapes.vertical(MET1, x, start, y + 0.16 if side == "top" else y - 0.16)
         shapes.via1(x, y)
-        vias.setdefault(key + (net,), []).append(x)
+        vias.setdefault((track, net), []).append(x)
 
     for band in (1, 3, 5):
         y0 = row.diff_bottom[band]
         widest = max(s.width for p in row.plans for s in p.strips[band])
-        x = MARGIN
-        implant = NSDM if band == 1 else PSDM
-        tap_implant = PSDM if band == 1 else NSDM
         crossings = {side: [] for side, _ in plan.taps[band]}
         tap_nets = dict(plan.taps[band])
-
+        x = MARGIN
         for strip in plan.strips[band]:
             x = snap(x)
             contacts, gates = mos(shapes, strip, x, y0)
@@ -641,265 +622,262 @@ def draw_cell(layout, plan, row):
             for gate_x, net, start in gates:
                 reach(net, gate_x, band, strip.gate_side, start)
             x += strip.extent + STRIP_GAP
-
-        shapes.box(implant, 0, y0 - 0.125, width, y0 + widest + 0.125)
+        shapes.box(NSDM if band == 1 else PSDM, 0, y0 - 0.125, width, y0 + widest + 0.125)
 
         # BODY TAPS
         for tap_side, tap_net in plan.taps[band]:
-            tap_mid = tap(shapes, *row.tap_y(band, tap_side), width, tap_implant, crossings[tap_side])
+            bottom, top = row.tap_y(band, tap_side)
+            middle = tap(shapes, 0.3, bottom, width - 0.3, top, PSDM if band == 1 else NSDM, crossings[tap_side])
+            shapes.box(PSDM if band == 1 else NSDM, 0, bottom - 0.125, width, top + 0.125)
             if not crossings[tap_side]:
                 stub = snap(MARGIN / 2)
-                shapes.square(MCON, stub, tap_mid, 0.17)
-                start = tap_mid - 0.145 if tap_side == "top" else tap_mid + 0.145
-                reach(tap_net, stub, band, tap_side, start)
+                shapes.square(MCON, stub, middle, 0.17)
+                reach(tap_net, stub, band, tap_side, middle - 0.145 if tap_side == "top" else middle + 0.145)
 
         if band in (3, 5):
             shapes.box(NWELL, 0, row.band_bottom[band], width, row.band_top[band])
 
-    # LOCAL TRACKS AND JUMPERS
-    for band, nets in jumpers(plan, row.merged).items():
-        for index, net in enumerate(nets):
-            x = jumper_x(plan, band, index)
-            y_low = row.y_local[(band, "low", slot_of[(band, "low")][net])]
-            y_high = row.y_local[(band, "high", slot_of[(band, "high")][net])]
-            shapes.vertical(MET1, x, y_low - 0.16, y_high + 0.16)
-            shapes.via1(x, y_low)
-            shapes.via1(x, y_high)
-            vias.setdefault((band, "low", net), []).append(x)
-            vias.setdefault((band, "high", net), []).append(x)
-    for (band, group, net), xs in vias.items():
-        y = row.y_local[(band, group, slot_of[(band, group)][net])]
-        shapes.horizontal(MET2, y, min(xs) - 0.2, max(xs) + 0.2)
+    # LOCAL TRACKS
+    for (band, net), xs in vias.items():
+        shapes.horizontal(MET2, row.y_local[(band, slot_of[band][net])], min(xs) - 0.2, max(xs) + 0.2)
     return cell, width, pins
 
 
-# CAPACITORS
-def mim(shapes, x, y, width, length, edge, plate=0.3):
-    """capm of exactly width by length, contacted by via3 along one edge only.
+def draw_mim(layout, name, width, length):
+    """capm of exactly width by length on a met3 plate, its top plate reached by via3 along the lower edge only.
 
-    A met4 patch over the whole top plate would add its overlap with the bottom plate to the node, so the
-    top plate is reached by one strip along the edge that faces the lanes.
+    A met4 patch over the whole top plate would add its overlap with the bottom plate to the node.
     """
-    shapes.box(CAPM, x, y, x + width, y + length)
-    if plate:
-        shapes.box(MET3, x - plate, y - plate, x + width + plate, y + length + plate)
-    if edge == "right":
-        strip = (x + width - 0.8, y + 0.2, x + width - 0.2, y + length - 0.2)
-        cuts = [(x + width - 0.5, cy) for cy in spread(y + 0.2, y + length - 0.2, 0.2, 0.6, 0.1)]
-    else:
-        inner = y + length - 0.8 if edge == "top" else y + 0.2
-        strip = (x + 0.2, inner, x + width - 0.2, inner + 0.6)
-        cuts = [(cx, inner + 0.3) for cx in spread(x + 0.2, x + width - 0.2, 0.2, 0.6, 0.1)]
-    shapes.box(MET4, *strip)
-    for cx, cy in cuts:
-        shapes.square(VIA3, cx, cy, 0.2)
-    if edge == "right":
-        return x + width - 0.5, None
-    return None, (y + length - 0.5 if edge == "top" else y + 0.5)
+    cell = layout.create_cell(name)
+    shapes = Shapes(layout, cell)
+    shapes.box(CAPM, 0, 0, width, length)
+    shapes.box(MET3, -0.3, -0.3, width + 0.3, length + 0.3)
+    shapes.box(MET4, 0.2, 0.2, width - 0.2, 0.8)
+    for x in spread(0.2, width - 0.2, 0.2, 0.6, 0.1):
+        shapes.square(VIA3, x, 0.5, 0.2)
+    return cell
 
 
+# ARRAY
 def main():
     subckts = read_subckts("bif_gm", "bif_damp", "bif_cmfb", "bif_pole1")
     pole = subckts["bif_pole1"]
-    expected = "n1ip n1in n1qp n1qn n2ip n2in n2qp n2qn vbp vnw vcm vctl_i vctl_q cmfb_i cmfb_q vdd vss".split()
-    if pole["ports"] != expected:
+    if pole["ports"] != PORTS:
         raise SystemExit(f"bif_pole1 ports changed: {pole['ports']}")
+    placed_names = UPPER_UNITS + LOWER_UNITS + [name for name, _ in UPPER_CMFB + LOWER_CMFB]
+    if sorted(set(placed_names)) != sorted(pole["instances"]):
+        raise SystemExit(f"bif_pole1 instances differ from the floorplan: {sorted(pole['instances'])}")
+    caps = {name: d for name, d in pole["devices"].items() if "cap_mim" in d["model"]}
+    if sorted(name for quad in (C1_QUAD, BALLAST_QUAD) for row in quad for name in row) != sorted(caps) \
+            or sorted(caps) != sorted(pole["devices"]):
+        raise SystemExit(f"bif_pole1 devices differ from the floorplan: {sorted(pole['devices'])}")
 
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("bif_pole1")
     shapes = Shapes(layout, top)
 
-    gm = gm_plan(subckts, "bif_gm")
-    damp = gm_plan(subckts, "bif_damp")
-    cmfb = cmfb_plan(subckts)
-    unit_dummy = dummy_plan("bif_pole1_dummy", gm)
-    cmfb_dummy = dummy_plan("bif_pole1_cmfb_dummy", cmfb)
+    plans = {"bif_gm": gm_plan(subckts, "bif_gm"), "bif_damp": gm_plan(subckts, "bif_damp"),
+             "a": cmfb_half_plan(subckts, "a"), "b": cmfb_half_plan(subckts, "b")}
+    for cell, drawn in (("bif_gm", plans["bif_gm"].devices), ("bif_damp", plans["bif_damp"].devices),
+                        ("bif_cmfb", plans["a"].devices + plans["b"].devices)):
+        if sorted(drawn) != sorted(subckts[cell]["devices"]):
+            raise SystemExit(f"{cell} devices differ from the cell plan: {sorted(subckts[cell]['devices'])}")
+    plans["unit_end"] = dummy_plan("bif_pole1_dummy", plans["bif_gm"])
+    plans["cmfb_end"] = dummy_plan("bif_pole1_cmfb_dummy", plans["a"])
 
-    # FLOORPLAN
-    # Each full-size I cell has its Q twin of the same group at the point reflection through the centre of
-    # the two rows, and each tenth-scale cell the other cell of its own channel.
-    upper = ["xcouple_q1", "xcouple_i1", "xterm_i", "xtrim_i1", "xtrim_q1", "xmain_i2", "xcouple_i2", "xcouple_q2"]
-    lower = ["xcouple_i3", "xcouple_q3", "xmain_q2", "xtrim_q2", "xtrim_i2", "xterm_q", "xcouple_q4", "xcouple_i4"]
-    if sorted(upper + lower + ["xcmfb_i", "xcmfb_q"]) != sorted(pole["instances"]):
-        raise SystemExit("bif_pole1 instances changed")
-    plans = {"bif_gm": gm, "bif_damp": damp, "bif_cmfb": cmfb}
-    rows = [("unit", lower), ("unit", upper), ("cmfb", ["xcmfb_i"]), ("cmfb", ["xcmfb_q"])]
-
-    def mapping(instance):
+    def mapping(instance, plan):
         entry = pole["instances"][instance]
-        ports = subckts[entry["cell"]]["ports"]
-        return dict(zip(ports, entry["nodes"]))
+        rename = dict(zip(subckts[entry["cell"]]["ports"], entry["nodes"]))
+        rename["sumx"] = f"{instance}_sumx"
+        return {net: rename[net] for net in plan.ports}
 
-    def global_nets(plan_list):
+    def members(units, cmfb):
+        """(plan, instance, rename) left to right, with the channel as None between the halves."""
+        if units:
+            cells = [(plans[pole["instances"][name]["cell"]], name) for name in units]
+            end = plans["unit_end"]
+        else:
+            cells = [(plans[half], name) for name, half in cmfb]
+            end = plans["cmfb_end"]
+        listed = [(end, None, {net: net for net in end.ports})]
+        listed += [(plan, name, mapping(name, plan)) for plan, name in cells]
+        listed += [(end, None, {net: net for net in end.ports})]
+        middle = len(listed) // 2
+        return listed[:middle] + [None] + listed[middle:]
+
+    def used_nets(row_members):
+        """The block's nets that a row's columns reach, by track band."""
         found = {}
-        for plan, instance in plan_list:
-            rename = mapping(instance) if instance else {net: net for net in plan.ports}
+        for plan, _, rename in filter(None, row_members):
             for net, band, side in plan.accesses():
                 if net in plan.ports:
                     found.setdefault(track_band(band, side), set()).add(rename[net])
         return found
 
     # ROWS
-    row_specs = []
-    for kind, instances in rows:
-        dummy = unit_dummy if kind == "unit" else cmfb_dummy
-        members = [(plans[pole["instances"][name]["cell"]], name) for name in instances]
-        members = [(dummy, None)] + members + [(dummy, None)]
-        row_specs.append((kind, members))
+    # (columns, the net on each track slot of the kind of row, mirrored in y). The lower unit row carries
+    # the other channel on each slot of the upper one. The upper amplifier row takes the Q slot for I, so
+    # that the crossings its strips add to n1ip make up for those of the unit rows, and the lower one is
+    # the upper with the p and n sides swapped, its first column being the other channel's half b.
+    unit_rows = [(members(UPPER_UNITS, None), lambda net: net, False),
+                 (members(LOWER_UNITS, None), other_channel, True)]
+    cmfb_rows = [(members(None, UPPER_CMFB), other_channel, False),
+                 (members(None, LOWER_CMFB), other_polarity, True)]
+    channel_half = snap(len(CHANNEL) * TRUNK_PITCH + TRUNK / 2 + MARGIN)
 
-    geometry = {}
-    for kind, members in row_specs:
-        if kind in geometry:
-            continue
-        same = [m for k, ms in row_specs if k == kind for m in ms]
-        distinct = list({plan.name: plan for plan, _ in same}.values())
-        geometry[kind] = Row(distinct, global_nets(same))
+    track_y = {}                # net -> y of every track and lane that its trunks reach
+    full_width = []             # (y, left, right) of every track, for the ring's reach of the shields
 
-    drawn = {}
-    for kind, row in geometry.items():
-        for plan in row.plans:
-            drawn[(kind, plan.name)] = draw_cell(layout, plan, row)
+    def insert(cell, trans, name=None):
+        """An instance in the top cell, named by GDS property 1 after the netlist's instance or device."""
+        array = db.CellInstArray(cell.cell_index(), trans)
+        if name is None:
+            top.insert(array)
+        else:
+            top.insert(array, layout.properties_id([[1, name]]))
 
-    # PLACEMENT
-    # A node track runs from its trunk to its last via and no further, so each amplifier has a row. The I and
-    # Q twins of a track are then stretched to the longer of the two, so that both nodes carry the same wire.
-    track_y = {}                # net -> y of every track and lane that its trunk must reach
-    placed = []                 # (kind, y_base, {(y, net): right end})
-    y_base = 0.0
-    for kind, members in row_specs:
-        row = geometry[kind]
-        x = 0.0
-        used = {}
-        for plan, instance in members:
-            cell, cell_w, pins = drawn[(kind, plan.name)]
-            top.insert(db.CellInstArray(cell.cell_index(), db.Trans(nanometres(x), nanometres(y_base))))
-            rename = mapping(instance) if instance else {net: net for net in plan.ports}
-            for net, px, band, side in pins:
-                track, group = track_band(band, side)
-                y_track = row.y_global[(track, row.group(track, group), rename[net])][0]
-                used[(y_track, rename[net])] = max(used.get((y_track, rename[net]), 0), x + px + 0.2)
-                edge = y_base + (row.band_top[band] if side == "top" else row.band_bottom[band])
-                end = y_base + y_track + (0.16 if side == "top" else -0.16)
-                shapes.vertical(MET1, x + px, edge, end)
-                shapes.via1(x + px, y_base + y_track)
-            x += cell_w
-        for (band, group, net), ys in row.y_global.items():
+    rows_drawn = []
+    for kind, rows in (("unit", unit_rows), ("cmfb", cmfb_rows)):
+        needed = {}
+        for row_members, naming, _ in rows:
+            for key, nets in used_nets(row_members).items():
+                needed.setdefault(key, set()).update(naming(net) for net in nets)
+        distinct = {member[0].name: member[0] for row_members, _, _ in rows for member in row_members if member}
+        row = Row(list(distinct.values()), needed)
+        drawn = {name: draw_cell(layout, plan, row) for name, plan in distinct.items()}
+        rows_drawn.append((kind, row, rows, drawn))
+
+    unit_height = rows_drawn[0][1].height
+    for kind, row, rows, drawn in rows_drawn:
+        for row_members, naming, flipped in rows:
+            base = 0.0 if kind == "unit" else unit_height
+            sign = -1 if flipped else 1
+
+            def y_of(y):
+                return snap(sign * (base + y))
+
+            widths = [drawn[m[0].name][1] if m else 2 * channel_half for m in row_members]
+            if widths != widths[::-1]:
+                raise SystemExit(f"{kind} row columns are not symmetric about the axis: {widths}")
+            x = -sum(widths) / 2
+            left_edge = x
+            used = used_nets(row_members)
+            for member, width in zip(row_members, widths):
+                if member is None:
+                    x += width
+                    continue
+                plan, instance, rename = member
+                cell, _, pins = drawn[plan.name]
+                insert(cell, db.Trans(0, flipped, nanometres(x), nanometres(sign * base)), instance)
+                for net, px, band, side in pins:
+                    y_track = row.y_global[(track_band(band, side), naming(rename[net]))][0]
+                    edge = row.band_top[band] if side == "top" else row.band_bottom[band]
+                    end = y_track + (0.16 if side == "top" else -0.16)
+                    shapes.vertical(MET1, x + px, y_of(edge), y_of(end))
+                    shapes.via1(x + px, y_of(y_track))
+                x += width
+
+            # TRACKS
+            # Every track runs the row's full width, so that each I track has the length of its Q twin.
+            # A slot whose net this row does not use is a shield.
+            for (band, name), ys in row.y_global.items():
+                net = naming(name)
+                if name != SHIELD and net not in used.get(band, set()):
+                    net = SHIELD
+                for y in ys:
+                    shapes.horizontal(MET2, y_of(y), left_edge, -left_edge)
+                    track_y.setdefault(net, []).append(y_of(y))
+                    if net == SHIELD:
+                        full_width.append((y_of(y), left_edge, -left_edge))
+
+    array_top = max(max(ys) for ys in track_y.values())
+    array_bottom = min(min(ys) for ys in track_y.values())
+
+    # CAPACITOR QUADS
+    # C1 above the array, the ballast below it. In each the row nearer the array leaves the channel free for
+    # the trunks, the lanes run between the two rows, and the far row is the near one mirrored about them.
+    # Each capacitor's top plate and bottom plate reach their lanes by met3 stubs beside the plate.
+    mims = {}
+    for quad, direction, base in ((C1_QUAD, 1, array_top), (BALLAST_QUAD, -1, array_bottom)):
+        size = max(max(caps[name]["w"], caps[name]["l"]) for row in quad for name in row)
+        key = (caps[quad[0][0]]["w"], caps[quad[0][0]]["l"])
+        if key not in mims:
+            mims[key] = draw_mim(layout, f"bif_pole1_mim_{len(mims) + 1}", *key)
+        near = base + direction * BLOCK_GAP
+        lane_start = near + direction * (size + PAD_CLEARANCE + 1.5)
+        lane_y = {}
+        for index, net in enumerate(LANES):
+            lane_y.setdefault(net, []).append(snap(lane_start + direction * index * LANE_PITCH))
+        far = lane_start + direction * ((len(LANES) - 1) * LANE_PITCH + 1.5 + PAD_CLEARANCE)
+        for net, y in ((net, y) for net, ys in lane_y.items() for y in ys):
+            shapes.horizontal(MET2, y, -(channel_half + size + 2.0), channel_half + size + 2.0)
+            track_y.setdefault(net, []).append(y)
             if net == SHIELD:
-                used.update({(y, SHIELD): x - 0.3 for y in ys})
-        placed.append((kind, y_base, used))
-        y_base = snap(y_base + row.height)
-    array_height = y_base
-
-    reach_of = {}
-    for kind, _, used in placed:
-        for (y, net), right_end in used.items():
-            reach_of[(kind, twin(net))] = max(reach_of.get((kind, twin(net)), 0), right_end)
-    tracks = []
-    for kind, base, used in placed:
-        for (y, net), right_end in sorted(used.items()):
-            track_y.setdefault(net, []).append(base + y)
-            tracks.append((net, base + y, reach_of[(kind, twin(net))]))
+                full_width.append((y, -(channel_half + size + 2.0), channel_half + size + 2.0))
+        for row_index, names in enumerate(quad):
+            # capm from its edge facing the lanes outward
+            edge = near + direction * size if row_index == 0 else far
+            outward = -direction if row_index == 0 else direction
+            for column, name in enumerate(names):
+                device = caps[name]
+                if (device["w"], device["l"]) != key:
+                    raise SystemExit(f"{name} differs in size from the rest of its quad")
+                top_net, bottom_net = device["nodes"]
+                left = channel_half if column == 1 else -channel_half - device["w"]
+                insert(mims[key], db.Trans(0, outward < 0, nanometres(left), nanometres(edge)), name)
+                # stubs of the left capacitor, mirrored on the right
+                side = 1 if column == 1 else -1
+                top_x, bottom_x = (side * snap(channel_half + device["w"] * share)
+                                   for share in ((0.2, 0.4), (0.6, 0.8))[row_index])
+                pad = edge - outward * PAD_CLEARANCE
+                shapes.vertical(MET4, top_x, edge + outward * 0.8, pad, width=0.6)
+                shapes.via3(top_x, pad)
+                top_lane = min(lane_y[top_net], key=lambda y: abs(y - pad))
+                bottom_lane = min(lane_y[bottom_net], key=lambda y: abs(y - pad))
+                shapes.vertical(MET3, top_x, pad, top_lane - outward * 0.2, width=0.4)
+                shapes.via2(top_x, top_lane)
+                shapes.vertical(MET3, bottom_x, edge, bottom_lane - outward * 0.2, width=0.4)
+                shapes.via2(bottom_x, bottom_lane)
 
     # TRUNKS
-    # Left of the array, outermost first: vss, the node 1 lines that the capacitors reach (I and Q apart),
-    # then the rest.
-    order = ["vss", "n1ip", "n1in", "vdd", "n1qp", "n1qn", "vbp", "vcm", "n2ip", "n2in", "n2qp", "n2qn",
-             "vnw", "cmfb_i", "cmfb_q", "vctl_i", "vctl_q"]
-    missing = set(track_y) - set(order)
+    # Each I trunk at -x and its Q twin at +x reach the same span, so the channel is its own mirror.
+    trunk_x = {SHIELD: [0.0]}
+    for index, net in enumerate(CHANNEL):
+        x = snap((index + 1) * TRUNK_PITCH)
+        trunk_x.setdefault(net, []).append(-x)
+        trunk_x.setdefault(other_channel(net), []).append(x)
+    missing = set(track_y) - set(trunk_x)
     if missing:
         raise SystemExit(f"no trunk for {sorted(missing)}")
-    trunk_x = {net: snap(-1.5 - (len(order) - 1 - index) * TRUNK_PITCH) for index, net in enumerate(order)}
-    for net, y, right_end in tracks:
-        shapes.horizontal(MET2, y, trunk_x[net] - 0.2, right_end)
-        shapes.via2(trunk_x[net], y)
+    for net, xs in trunk_x.items():
+        ys = track_y[net] + track_y.get(other_channel(net), [])
+        for x in xs:
+            shapes.vertical(MET3, x, min(ys) - 0.3, max(ys) + 0.3, width=TRUNK)
+            for y in sorted(set(track_y[net])):
+                shapes.via2(x, y)
 
-    # CAPACITOR BLOCK
-    caps = {name: device for name, device in pole["devices"].items() if "cap_mim" in device["model"]}
-    ballast = {device["nodes"][0]: (name, device) for name, device in caps.items() if device["nodes"][1] == "vss"}
-    halves = {name: device for name, device in caps.items() if device["nodes"][1] != "vss"}
-    if sorted(ballast) != ["n1in", "n1ip", "n1qn", "n1qp"] or len(halves) != 4:
-        raise SystemExit("bif_pole1 capacitors changed")
-    spans = []                  # (net, y) met4 lanes to the trunks, drawn last
-
-    def lane(net, x_from, y):
-        spans.append((net, x_from, y))
-
-    right = trunk_x["vss"] - 2.0
-    gap = 2.4
-
-    # Ballast quad: ip and in on one diagonal, qp and qn on the other, on one vss plate.
-    side = max(d["w"] for _, d in ballast.values())
-    quad = [["n1qn", "n1ip"], ["n1in", "n1qp"]]       # [top row, bottom row], left to right
-    block_right = right - 1.5
-    x_left = snap(block_right - 2 * side - gap)
-    y_bottom = snap(array_height / 2 - side - gap / 2 - 12)
-    shapes.box(MET3, x_left - 0.3, y_bottom - 0.3, block_right + 0.3, y_bottom + 2 * side + gap + 0.3)
-    shapes.horizontal(MET3, y_bottom + side, block_right, trunk_x["vss"] + 0.2, width=1.0)
-    lanes_above = y_bottom + 2 * side + gap + 1.8
-    lanes_below = y_bottom - 1.8
-    for r, row_nets in enumerate(quad):
-        for c, net in enumerate(row_nets):
-            name, device = ballast[net]
-            w, l = device["w"], device["l"]
-            cx = x_left + c * (side + gap)
-            cy = y_bottom + (1 - r) * (side + gap)
-            if c == 1:
-                strip_x, _ = mim(shapes, cx, cy, w, l, "right", plate=0)
-                lane(net, strip_x, centre(cy, cy + l))
-            else:
-                _, strip_y = mim(shapes, cx, cy, w, l, "top" if r == 0 else "bottom", plate=0)
-                y_lane = lanes_above if r == 0 else lanes_below
-                tab = centre(cx, cx + w)
-                shapes.vertical(MET4, tab, strip_y, y_lane, width=0.6)
-                lane(net, tab, y_lane)
-
-    # C1 quad above the ballast: each half's top plate and bottom plate on the same node's trunk.
-    size = max(max(d["w"], d["l"]) for d in halves.values())
-    quad_bottom = snap(lanes_above + 6.0)
-    quad_left = snap(block_right - 2 * size - 2 * gap)
-    positions = {}
-    order_halves = [["xcap_q1b", "xcap_i1a"], ["xcap_i1b", "xcap_q1a"]]
-    for r, names in enumerate(order_halves):
-        for c, name in enumerate(names):
-            positions[name] = (c, r, quad_left + c * (size + 2 * gap), quad_bottom + (1 - r) * (size + 2 * gap))
-    for name, (c, r, cx, cy) in positions.items():
-        device = halves[name]
-        w, l = device["w"], device["l"]
-        top_net, bottom_net = device["nodes"]
-        if c == 1:
-            strip_x, _ = mim(shapes, cx, cy, w, l, "right")
-            lane(top_net, strip_x, centre(cy, cy + l) + 2.0)
-            shapes.horizontal(MET3, centre(cy, cy + l) - 2.0, cx + w, cx + w + 1.2, width=1.0)
-            shapes.via3(cx + w + 0.9, centre(cy, cy + l) - 2.0)
-            lane(bottom_net, cx + w + 0.9, centre(cy, cy + l) - 2.0)
-        else:
-            _, strip_y = mim(shapes, cx, cy, w, l, "top" if r == 0 else "bottom")
-            outward = 1 if r == 0 else -1
-            edge = cy + l + 0.3 if r == 0 else cy - 0.3
-            y_near = edge + outward * 1.8
-            y_far = edge + outward * 3.0
-            tab_top = snap(cx + w * 0.3)
-            tab_bottom = snap(cx + w * 0.7)
-            shapes.vertical(MET4, tab_top, strip_y, y_far, width=0.6)
-            lane(top_net, tab_top, y_far)
-            shapes.vertical(MET3, tab_bottom, edge - outward * 0.3, y_near, width=1.0)
-            shapes.via3(tab_bottom, y_near)
-            lane(bottom_net, tab_bottom, y_near)
-
-    for net, x_from, y in spans:
-        shapes.horizontal(MET4, y, x_from, trunk_x[net] + 0.2, width=0.6)
-        shapes.via3(trunk_x[net], y)
-        track_y.setdefault(net, []).append(y)
-
-    for net, x in trunk_x.items():
-        ys = track_y[net]
-        shapes.vertical(MET3, x, min(ys) - 0.3, max(ys) + 0.3, width=TRUNK)
+    # SUBSTRATE RING
+    box = top.dbbox()
+    x1, y1, x2, y2 = box.left - RING_GAP, box.bottom - RING_GAP, box.right + RING_GAP, box.top + RING_GAP
+    tap(shapes, x1, y1, x2, y1 + TAP_HEIGHT, PSDM, metal=True)
+    tap(shapes, x1, y2 - TAP_HEIGHT, x2, y2, PSDM, metal=True)
+    tap(shapes, x1, y1 + 1.0, x1 + TAP_HEIGHT, y2 - 1.0, PSDM, metal=True)
+    tap(shapes, x2 - TAP_HEIGHT, y1 + 1.0, x2, y2 - 1.0, PSDM, metal=True)
+    for middle in (x1 + TAP_HEIGHT / 2, x2 - TAP_HEIGHT / 2):
+        shapes.vertical(MET1, middle, y1, y2)
+        shapes.vertical(PSDM, middle, y1, y2, width=TAP_HEIGHT + 0.25)
+    for y, left, right in full_width:
+        shapes.horizontal(MET2, y, x1, left)
+        shapes.horizontal(MET2, y, right, x2)
+        shapes.via1(x1 + TAP_HEIGHT / 2, y)
+        shapes.via1(x2 - TAP_HEIGHT / 2, y)
 
     # PORT LABELS
-    for net in pole["ports"]:
-        ys = sorted(track_y[net])
-        shapes.label(MET3_LABEL, trunk_x[net], ys[len(ys) // 2], net)
+    for net in PORTS:
+        ys = track_y[net] + track_y.get(other_channel(net), [])
+        for x in trunk_x[net]:
+            shapes.label(MET3_LABEL, x, centre(min(ys), max(ys)), net)
 
     OUT.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(OUT))

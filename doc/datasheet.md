@@ -150,7 +150,7 @@ At power-up the register resets to code 7. The tran bench writes the trimmed cod
 | bif_bias | I0 4.51 uA at tt, DAC range 3.9, steps 8.4 to 10.4% in IB | schematic, startup and dac benches | doc/bias.md |
 | bif_cmfb | six loops, phase margin 61 to 88 deg over the corners and 53 to 90 deg over the crossings | extracted, cmfb bench; schematic, crossings | doc/failure_cmfb_loop.md |
 | bif_receiver | common-gate PMOS on each pin, 3.67 folded sources on I0 and one on the node 1 CMFB line | schematic | doc/failure_fixture_current.md |
-| bif_pole1 | drawn core, 403.5 by 205.2 um (82,782 um2), DRC and LVS clean | layout, `signoff run signoff/bif_pole1.toml` | doc/layout_pole1.md, doc/layout_pole1.png |
+| bif_pole1 | drawn core, 659.3 by 307.2 um (202,514 um2), DRC and LVS clean | layout, `signoff run signoff/bif_pole1.toml` | doc/layout_pole1.md, doc/layout_pole1.png |
 
 ## Limitations
 
