@@ -1,12 +1,12 @@
 # Layout of the first pole section bif_pole1
 
-The first complex pole section is drawn by layout/bif_pole1.py, a klayout.db script that writes build/gds/bif_pole1.gds (`make layout`). It draws every device from plain shapes (diffusion, poly, contacts, implants and wells) and wires it with straight met1 strips into met2 tracks at fixed heights. No kit PCell, router or generator is used. The script reads W, L and the nets of every device from ip/bif_gm.sp, ip/bif_damp.sp, ip/bif_cmfb.sp and ip/bif_pole1.sp each time it runs, so a change of size moves the floorplan with it. A device has the finger count of its block file's nf where that is given (the current sources and loads of bif_gm, the tails of bif_cmfb), and otherwise the fewest fingers of at most 16 um (NMOS), 7.2 um (PMOS in the vnw well) or 6 um (PMOS in the vdd well). It stops with a message if a device no longer fits its strip, or if the ports, instances or devices of bif_pole1, bif_gm, bif_damp or bif_cmfb differ from the floorplan's table.
+The first complex pole section is drawn by layout/bif_pole1.py, a klayout.db script that writes build/gds/bif_pole1.gds (`make layout`). It draws every device from plain shapes (diffusion, poly, contacts, implants and wells) and wires it with straight met1 strips into met2 tracks at fixed heights. No kit PCell, router or generator is used. The script is a set of tables (the floorplan, the tracks of each row, the strips of each cell) and the few functions that draw them: a strip of MOS fingers, a tap, a MIM. The script reads W, L and the nets of every device from ip/bif_gm.sp, ip/bif_damp.sp, ip/bif_cmfb.sp and ip/bif_pole1.sp each time it runs, so a change of size moves the floorplan with it. A device has the finger count of its block file's nf where that is given (the current sources and loads of bif_gm, the tails of bif_cmfb), and otherwise the fewest fingers of at most 16 um (NMOS), 7.2 um (PMOS in the vnw well) or 6 um (PMOS in the vdd well). It stops with a message if a device no longer fits its strip, if the devices of a pair or chain no longer agree in size or nodes, if a net has no track in the band it leaves by, or if the ports, instances or devices of bif_pole1, bif_gm, bif_damp or bif_cmfb differ from the tables.
 
 The same make target writes build/lvs/bif_pole1.sp (layout/join_schematic.py), which holds bif_pole1 with the bif_gm, bif_damp and bif_cmfb that it uses, without their estimated wire loads. LVS compares the layout with this file.
 
 ## Floorplan
 
-The table at the head of the script fixes the placement; the sizes come from ip/. Two symmetries hold by construction. A point reflection through the centre of the array takes every I cell to an I cell of the same group and every Q cell to a Q cell of the same group, so each group is a cross-quad over a column pair (c, 7-c) and the two unit rows. A mirror about the vertical axis x = 0 takes each I cell to the Q cell of the same group, and the trunks, capacitor stubs and port labels of I to those of Q.
+The tables at the head of the script fix the placement and the slot of every track; the sizes come from ip/. Two symmetries hold by construction. A point reflection through the centre of the array takes every I cell to an I cell of the same group and every Q cell to a Q cell of the same group, so each group is a cross-quad over a column pair (c, 7-c) and the two unit rows. A mirror about the vertical axis x = 0 takes each I cell to the Q cell of the same group, and the trunks, capacitor stubs and port labels of I to those of Q.
 
 Rows, top down:
 
@@ -37,7 +37,7 @@ Each cell is a column of seven bands, bottom up:
 | 5 | PMOS in an n-well on vdd (cell current sources, amplifier tails), with the vdd tap on top |
 | 6 | Tracks for vdd and vbp |
 
-A contact leaves its band upward or downward by a met1 strip and ends on a via1 to its track. One set of tracks in a track band serves the device bands on both sides; the script stops if a strip coming up would lie within 0.5 um of one coming down with another net. Every track of the block's nets runs the full width of its row, so each I track has the length of its Q twin. A slot whose net a row does not use (the node 2 slots of the upper unit row) is a vss shield. A vss track separates the classes of signal. The two node 1 lines of a channel stand either side of the other channel's pair (n1ip, vss, n1qp and n1qn, vss, n1in), so that the I and Q lines of a row lie at the same mean height: the termination cells take node 1 at their inputs where the main cells take node 2, and the strips of one channel would otherwise be longer in sum.
+A contact leaves its band upward or downward by a met1 strip and ends on a via1 to its track. One set of tracks in a track band serves the device bands on both sides. The local nets s1 and s2 take the lower slots of band 4, below vnw. A change of size in ip/ that brought a strip coming up next to one coming down with another net would show as a DRC or LVS error. Every track of the block's nets runs the full width of its row, so each I track has the length of its Q twin. A slot whose net a row does not use (the node 2 slots of the upper unit row) is a vss shield. A vss track separates the classes of signal. The two node 1 lines of a channel stand either side of the other channel's pair (n1ip, vss, n1qp and n1qn, vss, n1in), so that the I and Q lines of a row lie at the same mean height: the termination cells take node 1 at their inputs where the main cells take node 2, and the strips of one channel would otherwise be longer in sum.
 
 Each bif_cmfb is drawn as two half-columns of equal devices. Half a holds tail_a1 and tail_a2, sense_a1 and sense_a2, the degeneration chain a (whole, since LVS cannot merge series devices), mirror_in and rescue_p; half b the b devices, mirror_out and rescue_n. The sum node joins the two halves through a trunk.
 
@@ -46,6 +46,8 @@ Each bif_cmfb is drawn as two half-columns of equal devices. Half a holds tail_a
 Pairs with several fingers are interleaved with coincident centroids. The gm sources (24/2, nf = 4) and loads (64/8, nf = 4) are drawn AABBBBAA with the shared supply at both ends, and the amplifier tails (nf = 2) ABBA. Each device keeps its total W (24, 64 and 8.4 um in the extraction). Single-finger devices are one finger, the 7.14 um input device of bif_gm among them.
 
 Every band of every cell ends in a dummy finger of the size of its neighbour at both ends, gate, source and drain on the band's body (vss, vnw or vdd), so LVS drops it and it is off. Where the strip ends on the body net, as the gm loads and sources do, the dummy shares that diffusion at the finger pitch. Elsewhere it stands a strip gap away, as the next strip does, so that no signal node carries a dummy's gate or diffusion. Each row also ends in a dummy column.
+
+A dummy abutted to a signal or source end would share that node's diffusion and need its gate on a rail (vdd or vss; vnw sits 0.35 to 0.57 V below the sources and would leave it half on). LVS drops a dummy whose terminals are all on one net but keeps one with its gate on another, so such a finger stays a device that the schematic lacks. A trial drawing with a dummy abutted at every strip end failed `signoff extract signoff/bif_pole1.toml` with 23 NMOS and 210 PMOS in the layout against 12 and 128 in the schematic (parallel ones as one). By its geometry each node 1 line would also carry the outer diffusion of ten dummies, 26.3 um2 in all (six 7.14 um and two 0.715 um PMOS ends, two 6.4 um NMOS ends), and s1 of a unit cell 5.1 um2 against 3.3 um2 on s2, since the triode pair ends on s1 at both sides. We keep the separate dummies.
 
 ## Wells and taps
 
