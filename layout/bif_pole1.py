@@ -44,8 +44,84 @@ PITCH = 0.6
 SIGNAL_PITCH = 1.2       # node tracks, wider to cut their coupling
 TRUNK = 0.4
 TRUNK_PITCH = 1.2
+LANE_PITCH = 1.2
+PAD_CLEARANCE = 2.0      # capm edge to a via3 pad's centre: 1.34 from capm, 1.2 from the bottom plate
+BLOCK_GAP = 3.0
+RING_GAP = 2.0
 WIDEST_FINGER = {1: 16.0, 3: 7.2, 5: 6.0}
-SHIELD = "vss"
+BODY = {1: "vss", 3: "vnw", 5: "vdd"}
+
+# Substrate taps on both sides of the nmos band, since every n-diffusion must lie within 15 um of one.
+TAPS = {1: [("bottom", "vss"), ("top", "vss")], 3: [("top", "vnw")], 5: [("top", "vdd")]}
+
+# FLOORPLAN
+# Unit rows left to right, the trunk channel between the fourth and fifth column. The lower row is the
+# upper one mirrored in y, with the cell of the other channel and the same group in each column.
+UPPER_UNITS = ["xcouple_i1", "xterm_i", "xcouple_i3", "xtrim_i1", "xtrim_q1", "xcouple_q3", "xterm_q", "xcouple_q1"]
+LOWER_UNITS = ["xcouple_q2", "xmain_q2", "xcouple_q4", "xtrim_q2", "xtrim_i2", "xcouple_i4", "xmain_i2", "xcouple_i2"]
+
+# Amplifier rows: each bif_cmfb as two half-columns, a above the unit rows and b below them.
+UPPER_CMFB = [("xcmfb_i", "a"), ("xcmfb_q", "a")]
+LOWER_CMFB = [("xcmfb_q", "b"), ("xcmfb_i", "b")]
+
+# Capacitor quads, [row nearer the array, row beyond the lanes], left to right
+C1_QUAD = [["xcap_q1b", "xcap_i1b"], ["xcap_i1a", "xcap_q1a"]]
+BALLAST_QUAD = [["xcm_ip", "xcm_qp"], ["xcm_qn", "xcm_in"]]
+LANES = ["vss", "n1ip", "n1in", "vss", "n1qp", "n1qn", "vss"]
+
+# Trunks of the I side from the axis outward. The Q side is their mirror, and vss runs on the axis.
+CHANNEL = ["n1ip", "n1in", "vdd", "n2ip", "n2in", "vbp", "vctl_i", "cmfb_i", "xcmfb_i_sumx", "vcm", "vnw"]
+
+PORTS = "n1ip n1in n1qp n1qn n2ip n2in n2qp n2qn vbp vnw vcm vctl_i vctl_q cmfb_i cmfb_q vdd vss".split()
+
+# TRACKS
+# Each row's tracks, bottom up in the row's own frame (the lower rows are drawn mirrored in y). s1 and s2
+# stay inside a column; every other track runs the row's full width, so each I track has the length of
+# its Q twin. The lower unit row carries the other channel on each slot of the upper one, and the node 2
+# slots of the upper row, which it does not use, are vss shields. The two node 1 lines of a channel stand
+# either side of the other channel's pair, so that the I and Q lines of a row lie at the same mean height.
+# The upper amplifier row takes the Q slot for I, so that the crossings its strips add to n1ip make up for
+# those of the unit rows, and the lower one has the n sides on the slots of the p sides.
+UNIT_TRACKS = [
+    {0: "vctl_i vss vctl_q vss", 2: "n1ip vss n1qp n1qn vss n1in vss vss vss vss vss vss vss",
+     4: "s1 s2 vnw", 6: "vdd vbp"},
+    {0: "vctl_q vss vctl_i vss", 2: "n1qp vss n1ip n1in vss n1qn vss n2qp n2qn vss n2ip n2in vss",
+     4: "s1 s2 vnw", 6: "vdd vbp"},
+]
+CMFB_TRACKS = [
+    {0: "vss vdd", 2: "cmfb_q vss cmfb_i vss vcm vss n1qp vss n1ip vss xcmfb_q_sumx vss xcmfb_i_sumx vss",
+     4: "s1 s2 vnw", 6: "vdd vbp"},
+    {0: "vss vdd", 2: "cmfb_i vss cmfb_q vss vcm vss n1in vss n1qn vss xcmfb_i_sumx vss xcmfb_q_sumx vss",
+     4: "s1 s2 vnw", 6: "vdd vbp"},
+]
+
+# CELLS
+# The strips of each device band left to right, as (arrangement, devices), the side by which the
+# contacts of each net leave their band, and the side of the gates. A bif_cmfb half draws its tail nodes
+# as s1 and s2.
+UNIT_CELL = {1: [("pair", "xload_p", "xload_n")],
+             3: [("single", "xinput_p"), ("antiparallel", "xtriode_p", "xtriode_n"), ("reversed", "xinput_n")],
+             5: [("pair", "xsource_p", "xsource_n")]}
+UNIT_SIDES = {1: {"outp": "top", "outn": "top", "vss": "bottom"},
+              3: {"outp": "bottom", "outn": "bottom", "s1": "top", "s2": "top", "vnw": "top"},
+              5: {"s1": "bottom", "s2": "bottom", "vdd": "top"}}
+UNIT_GATES = {1: "bottom", 3: "bottom", 5: "top"}
+
+CMFB_HALVES = {
+    "a": {1: [("reversed", "xmirror_in"), ("single", "xrescue_p")],
+          3: [("chain", "xdegen_a1a", "xdegen_a1b", "xdegen_a2a", "xdegen_a2b"),
+              ("single", "xsense_a1"), ("reversed", "xsense_a2")],
+          5: [("pair", "xtail_a1", "xtail_a2")]},
+    "b": {1: [("reversed", "xmirror_out"), ("single", "xrescue_n")],
+          3: [("chain", "xdegen_b1a", "xdegen_b1b", "xdegen_b2a", "xdegen_b2b"),
+              ("single", "xsense_b1"), ("reversed", "xsense_b2")],
+          5: [("pair", "xtail_b1", "xtail_b2")]},
+}
+CMFB_LOCALS = {"sa1": "s1", "sa2": "s2", "sb1": "s1", "sb2": "s2"}
+CMFB_SIDES = {1: {"sumx": "top", "vctl": "top", "vss": "bottom", "vdd": "bottom"},
+              3: {"s1": "top", "s2": "top", "sumx": "bottom", "vctl": "bottom", "vnw": "top"},
+              5: {"s1": "bottom", "s2": "bottom", "vdd": "top"}}
+CMFB_GATES = {1: "top", 3: "bottom", 5: "top"}
 
 
 def snap(value):
@@ -53,7 +129,6 @@ def snap(value):
 
 
 def nanometres(value):
-    """Database units on the kit's 5 nm grid."""
     return round(value * 200) * 5
 
 
@@ -61,20 +136,23 @@ def centre(a, b):
     return snap((a + b) / 2)
 
 
+def other_channel(net):
+    """n1ip gives n1qp, vctl_i vctl_q, xcmfb_i_sumx xcmfb_q_sumx; a bias net stays."""
+    swap = {"i": "q", "q": "i"}
+    node = re.fullmatch(r"(n[12])([iq])([pn])", net)
+    if node:
+        return node[1] + swap[node[2]] + node[3]
+    return re.sub(r"_([iq])(?=_|$)", lambda match: "_" + swap[match[1]], net)
+
+
 # NETLIST
 def read_subckts(*names):
-    """Devices and ports of each subcircuit, read from ip/."""
+    """Devices, instances and ports of each subcircuit, read from ip/."""
     subckts = {}
     for name in names:
-        text = (ROOT / "ip" / f"{name}.sp").read_text()
-        lines = []
-        for raw in text.splitlines():
-            if raw.startswith("+") and lines:
-                lines[-1] += " " + raw[1:]
-            else:
-                lines.append(raw)
+        text = (ROOT / "ip" / f"{name}.sp").read_text().replace("\n+", " ")
         current = None
-        for line in lines:
+        for line in text.splitlines():
             tokens = line.split()
             if not tokens or tokens[0].startswith("*"):
                 continue
@@ -86,12 +164,10 @@ def read_subckts(*names):
                 current = None
             elif current is not None and head.startswith("x"):
                 params = dict(token.split("=", 1) for token in tokens if "=" in token)
-                nodes = [token for token in tokens[1:] if "=" not in token]
-                model = nodes.pop()
+                *nodes, model = [token for token in tokens[1:] if "=" not in token]
                 if model.startswith("sky130_fd_pr__"):
-                    current["devices"][tokens[0]] = {"nodes": nodes, "model": model,
-                                                     "w": float(params["w"]), "l": float(params["l"]),
-                                                     "nf": int(params.get("nf", 0))}
+                    current["devices"][tokens[0]] = {"nodes": nodes, "w": float(params["w"]),
+                                                     "l": float(params["l"]), "nf": int(params.get("nf", 0))}
                 else:
                     current["instances"][tokens[0]] = {"nodes": nodes, "cell": model}
     return subckts
@@ -102,28 +178,16 @@ class Shapes:
     def __init__(self, layout, cell):
         self.layout = layout
         self.cell = cell
-        self.vias = {}          # y -> x of every via1 on a track at y
 
     def box(self, layer, x1, y1, x2, y2):
-        index = self.layout.layer(*layer)
         left, right = sorted(nanometres(value) for value in (x1, x2))
         bottom, top = sorted(nanometres(value) for value in (y1, y2))
-        self.cell.shapes(index).insert(db.Box(left, bottom, right, top))
+        self.cell.shapes(self.layout.layer(*layer)).insert(db.Box(left, bottom, right, top))
 
     def square(self, layer, x, y, size):
-        half = size / 2
-        self.box(layer, x - half, y - half, x + half, y + half)
-
-    def label(self, layer, x, y, text):
-        index = self.layout.layer(*layer)
-        self.cell.shapes(index).insert(db.Text(text, db.Trans(nanometres(x), nanometres(y))))
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
     def via1(self, x, y):
-        """A via1 on a track, unless a strip of the same net already lands there and overlaps this one."""
-        placed = self.vias.setdefault(snap(y), [])
-        if any(abs(x - other) < STRIP for other in placed):
-            return
-        placed.append(x)
         self.square(VIA1, x, y, 0.15)
 
     def via2(self, x, y):
@@ -161,355 +225,134 @@ class Strip:
         self.regions = regions
         self.gates = gates
         self.gate_side = gate_side
-
-    @property
-    def extent(self):
-        return len(self.gates) * self.length + len(self.regions) * SD
+        self.extent = len(gates) * length + len(regions) * SD
 
 
-def fingers(device, band):
-    """The block file's nf where it gives one, else as few fingers as the band's widest finger allows."""
-    count = device["nf"] or max(1, math.ceil(device["w"] / WIDEST_FINGER[band] - 1e-9))
-    return count, snap(device["w"] / count)
+def strip(arrangement, names, devices, band, side):
+    """One strip of the cell table.
 
-
-def single(devices, name, band, gate_side, drain_first=True):
-    device = devices[name]
-    drain, gate, source = device["nodes"][:3]
-    count, width = fingers(device, band)
-    ends = [drain, source] if drain_first else [source, drain]
-    regions = [ends[i % 2] for i in range(count + 1)]
-    return Strip(width, device["l"], regions, [gate] * count, gate_side)
-
-
-def pair(devices, first, second, band, gate_side, common=None):
-    """Two devices on a shared node, fingers in ABBA order where there are several."""
-    a, b = devices[first], devices[second]
-    if (a["w"], a["l"]) != (b["w"], b["l"]):
-        raise SystemExit(f"{first} and {second} differ in size")
-    if common is None:
-        shared = {a["nodes"][0], a["nodes"][2]} & {b["nodes"][0], b["nodes"][2]}
-        if len(shared) != 1:
-            raise SystemExit(f"{first} and {second} share no single node")
-        common = shared.pop()
-    ends = {}
-    for key, device in (("a", a), ("b", b)):
-        drain, _, source = device["nodes"][:3]
-        if common not in (drain, source):
-            raise SystemExit(f"{first} and {second} do not share {common}")
-        ends[key] = source if drain == common else drain
-    count, width = fingers(a, band)
-    if count % 2 == 0:
-        tokens = ["c"]
-        for i in range(count):
-            tokens += ["a" if i % 4 in (0, 3) else "b", "c"]
-    else:
-        tokens = ["a" if i % 2 == 0 else "c" for i in range(count + 1)]
-        tokens += ["b" if i % 2 == 0 else "c" for i in range(count)]
-    gates = [{"a": a, "b": b}[left if left != "c" else right]["nodes"][1] for left, right in zip(tokens, tokens[1:])]
-    regions = [common if token == "c" else ends[token] for token in tokens]
-    return Strip(width, a["l"], regions, gates, gate_side)
-
-
-def antiparallel(devices, first, second, band, gate_side):
-    """Two devices between the same two nodes, as the triode pair is."""
-    a, b = devices[first], devices[second]
-    left, right = a["nodes"][0], a["nodes"][2]
-    if {b["nodes"][0], b["nodes"][2]} != {left, right}:
-        raise SystemExit(f"{first} and {second} are not across the same nodes")
-    count, width = fingers(a, band)
-    gates = [a["nodes"][1] if i % 4 in (0, 3) else b["nodes"][1] for i in range(2 * count)]
-    regions = [left if i % 2 == 0 else right for i in range(2 * count + 1)]
-    return Strip(width, a["l"], regions, gates, gate_side)
-
-
-def chain(devices, names, ports, gate_side):
-    """Devices in series, drain to source. A node between two of them that nothing else touches gets no contact."""
+    A device has the block file's nf where it gives one, else as few fingers as the band's widest finger
+    allows. A pair with a multiple of four fingers each is drawn AABBBBAA with the shared node at both ends,
+    with two each ABBA and with one each AB about the shared node.
+    """
     first = devices[names[0]]
-    regions = [first["nodes"][0]]
-    gates = []
     for name in names:
-        device = devices[name]
-        if device["nodes"][0] != regions[-1] or (device["w"], device["l"]) != (first["w"], first["l"]):
-            raise SystemExit(f"{name} does not continue the chain")
-        if device["w"] > WIDEST_FINGER[3] or device["nf"] > 1:
-            raise SystemExit(f"{name} is wider than one finger")
-        gates.append(device["nodes"][1])
-        regions.append(device["nodes"][2])
-    touching = {}
-    for device in devices.values():
-        for node in set(device["nodes"][:3]):
-            touching[node] = touching.get(node, 0) + 1
-    regions = [regions[0]] + [None if node not in ports and touching[node] == 2 else node
-                              for node in regions[1:-1]] + [regions[-1]]
-    return Strip(first["w"], first["l"], regions, gates, gate_side)
+        if (devices[name]["w"], devices[name]["l"], devices[name]["nf"]) != (first["w"], first["l"], first["nf"]):
+            raise SystemExit(f"{name} differs in size from {names[0]}")
+    count = first["nf"] or max(1, math.ceil(first["w"] / WIDEST_FINGER[band] - 1e-9))
+    width = snap(first["w"] / count)
+    if width > WIDEST_FINGER[band]:
+        raise SystemExit(f"{names[0]}: {first['w']} um in {count} fingers is wider than band {band} allows")
+    drain, gate, source = first["nodes"][:3]
+
+    if arrangement in ("single", "reversed"):
+        ends = [drain, source] if arrangement == "single" else [source, drain]
+        regions = [ends[i % 2] for i in range(count + 1)]
+        gates = [gate] * count
+    elif arrangement == "pair":
+        other = devices[names[1]]["nodes"]
+        shared = {drain, source} & {other[0], other[2]}
+        if len(shared) != 1:
+            raise SystemExit(f"{names[0]} and {names[1]} share no single node")
+        common = shared.pop()
+        ends = {"c": common, "a": source if drain == common else drain,
+                "b": other[2] if other[0] == common else other[0]}
+        if count % 4 == 0:
+            tokens = "c" + "".join(letter + "c" for letter in "abba" * (count // 4))
+        elif count % 2 == 0:
+            tokens = "".join("c" if i % 2 else "ab"[(i // 2) % 2] for i in range(2 * count + 1))
+        elif count == 1:
+            tokens = "acb"
+        else:
+            raise SystemExit(f"{names[0]} and {names[1]} have an odd number of fingers")
+        regions = [ends[token] for token in tokens]
+        gates = [gate if "a" in pair else other[1] for pair in zip(tokens, tokens[1:])]
+    elif arrangement == "antiparallel":
+        other = devices[names[1]]["nodes"]
+        if {other[0], other[2]} != {drain, source}:
+            raise SystemExit(f"{names[0]} and {names[1]} are not across the same nodes")
+        regions = [drain if i % 2 == 0 else source for i in range(2 * count + 1)]
+        gates = [gate if i % 4 in (0, 3) else other[1] for i in range(2 * count)]
+    else:
+        # devices in series, drain to source; a node between two that nothing else touches gets no contact
+        nodes = [drain] + [devices[name]["nodes"][2] for name in names]
+        if count > 1 or any(devices[name]["nodes"][0] != node for name, node in zip(names, nodes)):
+            raise SystemExit(f"{', '.join(names)} are not a chain of single fingers")
+        outside = {node for other, device in devices.items() if other not in names for node in device["nodes"][:3]}
+        regions = nodes[:1] + [node if node in outside else None for node in nodes[1:-1]] + nodes[-1:]
+        gates = [devices[name]["nodes"][1] for name in names]
+
+    return Strip(width, first["l"], regions, gates, side)
 
 
-# CELL PLANS
-# Substrate taps on both sides of the nmos band, since every n-diffusion must lie within 15 um of one.
-TAPS = {1: [("bottom", "vss"), ("top", "vss")], 3: [("top", "vnw")], 5: [("top", "vdd")]}
+def with_dummies(strips, band):
+    """A dummy finger of its neighbour's size at both ends of a band, gate, source and drain on the body.
+
+    Where the strip ends on the body net the dummy shares that diffusion, at the finger pitch. Elsewhere it
+    stands a strip gap away, as the next strip does: a dummy on a signal node's diffusion has a gate on
+    another net, and LVS keeps it as a device.
+    """
+    body = BODY[band]
+    for end in (0, -1):
+        strip = strips[end]
+        dummy = Strip(strip.width, strip.length, [body, body], [body], "bottom" if band == 1 else "top")
+        if strip.regions[end] != body:
+            strips.insert(len(strips) if end else 0, dummy)
+        elif end == 0:
+            strips[0] = Strip(strip.width, strip.length, [body] + strip.regions, [body] + strip.gates,
+                              strip.gate_side)
+        else:
+            strips[-1] = Strip(strip.width, strip.length, strip.regions + [body], strip.gates + [body],
+                               strip.gate_side)
+    return strips
 
 
-class Plan:
+def cell_plan(name, ports, table, sides, gate_sides, devices):
     """A column of three device bands (1 nmos, 3 vnw pmos, 5 vdd pmos) between four track bands."""
-
-    def __init__(self, name, ports, strips, sides, taps):
-        self.name = name
-        self.ports = ports
-        self.strips = strips        # band -> strips
-        self.sides = sides          # band -> net -> side its contacts leave by
-        self.taps = taps            # band -> [(side, net)]
-
-    def accesses(self):
-        """(net, band, side) of every contact, gate and tap that leaves a device band."""
-        found = []
-        for band, strips in self.strips.items():
-            for strip in strips:
-                for net in strip.regions:
-                    if net is not None:
-                        found.append((net, band, self.sides[band][net]))
-                for net in strip.gates:
-                    found.append((net, band, strip.gate_side))
-            for side, net in self.taps[band]:
-                if not self.tap_crossed(band, side, net):
-                    found.append((net, band, side))
-        return found
-
-    def tap_crossed(self, band, side, net):
-        return any(region == net and self.sides[band].get(region) == side
-                   for strip in self.strips[band] for region in strip.regions)
+    strips = {band: with_dummies([strip(entry[0], entry[1:], devices, band, gate_sides[band])
+                                  for entry in entries], band) for band, entries in table.items()}
+    return {"name": name, "ports": ports, "strips": strips, "sides": sides,
+            "devices": [name for entries in table.values() for entry in entries for name in entry[1:]]}
 
 
-def track_band(band, side):
-    """The track band that a contact leaving a device band reaches, and the group there."""
-    return (band + 1, "low") if side == "top" else (band - 1, "high")
-
-
-def gm_plan(subckts, name):
-    devices = subckts[name]["devices"]
-    strips = {
-        1: [pair(devices, "xload_p", "xload_n", 1, "bottom")],
-        3: [single(devices, "xinput_p", 3, "bottom"),
-            antiparallel(devices, "xtriode_p", "xtriode_n", 3, "bottom"),
-            single(devices, "xinput_n", 3, "bottom", drain_first=False)],
-        5: [pair(devices, "xsource_p", "xsource_n", 5, "top")],
-    }
-    sides = {1: {"outp": "top", "outn": "top", "vss": "bottom"},
-             3: {"outp": "bottom", "outn": "bottom", "s1": "top", "s2": "top"},
-             5: {"s1": "bottom", "s2": "bottom", "vdd": "top"}}
-    return Plan(name, subckts[name]["ports"], strips, sides, TAPS)
-
-
-def cmfb_plan(subckts):
-    devices = subckts["bif_cmfb"]["devices"]
-    ports = subckts["bif_cmfb"]["ports"]
-    strips = {
-        1: [pair(devices, "xrescue_p", "xrescue_n", 1, "top", common="vctl"),
-            pair(devices, "xmirror_in", "xmirror_out", 1, "top")],
-        3: [chain(devices, ["xdegen_a1a", "xdegen_a1b", "xdegen_a2a", "xdegen_a2b"], ports, "bottom"),
-            pair(devices, "xsense_a1", "xsense_b1", 3, "bottom"),
-            pair(devices, "xsense_a2", "xsense_b2", 3, "bottom"),
-            chain(devices, ["xdegen_b1a", "xdegen_b1b", "xdegen_b2a", "xdegen_b2b"], ports, "bottom")],
-        5: [pair(devices, "xtail_a1", "xtail_a2", 5, "top"),
-            pair(devices, "xtail_b1", "xtail_b2", 5, "top")],
-    }
-    sides = {1: {"sumx": "top", "vctl": "top", "vss": "bottom", "vdd": "bottom"},
-             3: {"sa1": "top", "sa2": "top", "sb1": "top", "sb2": "top", "sumx": "bottom", "vctl": "bottom"},
-             5: {"sa1": "bottom", "sa2": "bottom", "sb1": "bottom", "sb2": "bottom", "vdd": "top"}}
-    return Plan("bif_cmfb", subckts["bif_cmfb"]["ports"], strips, sides, TAPS)
-
-
-def dummy_plan(name, template):
-    """One finger per band, every terminal on the band's body net, at the size of the cell's first device there."""
-    bodies = {1: "vss", 3: "vnw", 5: "vdd"}
-    strips = {}
-    for band, body in bodies.items():
-        reference = template.strips[band][0]
-        gate_side = "bottom" if band == 1 else "top"
-        strips[band] = [Strip(reference.width, reference.length, [body, body], [body], gate_side)]
-    sides = {band: {body: ("bottom" if band == 1 else "top")} for band, body in bodies.items()}
-    return Plan(name, list(bodies.values()), strips, sides, TAPS)
+def end_plan(name, template):
+    """A row's end column: one dummy finger per band at the size of the cell's first, on the body."""
+    strips = {band: [Strip(template["strips"][band][0].width, template["strips"][band][0].length,
+                           [body, body], [body], "bottom" if band == 1 else "top")] for band, body in BODY.items()}
+    sides = {band: {body: "bottom" if band == 1 else "top"} for band, body in BODY.items()}
+    return {"name": name, "ports": list(BODY.values()), "strips": strips, "sides": sides}
 
 
 # ROW GEOMETRY
-SIGNAL_CLASSES = [("vctl_i", "cmfb_i"), ("vctl_q", "cmfb_q"), ("vcm",), ("n1ip", "n1in"), ("n1qp", "n1qn"),
-                  ("n2ip", "n2in"), ("n2qp", "n2qn")]
-ORDER = [net for group in SIGNAL_CLASSES for net in group] + ["vnw", "vss", "vdd", "vbp"]
-
-
-def twin(net):
-    """The name shared by a net and its twin in the other channel (n1ip and n1qp give n1p)."""
-    return re.sub(r"^(n[12])[iq]", r"\1", re.sub(r"_[iq]$", "", net))
-
-
-def signal_class(net):
-    for index, group in enumerate(SIGNAL_CLASSES):
-        if net in group:
-            return index
-    return None
-
-
-def shielded(nets):
-    """Global tracks in a fixed order, with a vss track between any two classes of signal."""
-    ordered = sorted(set(nets), key=ORDER.index)
-    result = []
-    for net in ordered:
-        if result and signal_class(net) is not None and signal_class(result[-1]) is not None \
-                and signal_class(net) != signal_class(result[-1]):
-            result.append(SHIELD)
-        result.append(net)
-    return result
-
-
-class Row:
-    """Band heights and track positions shared by every column of one row."""
-
-    def __init__(self, plans, global_nets):
-        self.plans = plans
-        self.diff_bottom = {}
-        self.band_bottom = {}
-        self.band_top = {}
-        self.tracks = {}            # (band, group) -> list of global net names in order, bottom up
-        self.local_slots = {}       # (band, group) -> number of local tracks
-        self.y_global = {}          # (band, group, net) -> [y], a shield net can have several
-        self.y_local = {}           # (band, group, slot) -> y
-
-        for band in (0, 2, 4, 6):
-            for group in ("low", "high"):
-                self.tracks[(band, group)] = []
-                self.local_slots[(band, group)] = 0
-        for (band, group), nets in global_nets.items():
-            self.tracks[(band, group)] = shielded(nets)
-        self.merged = {band for band in (2, 4) if self.mergeable(band)}
-        for plan in plans:
-            for key, nets in local_groups(plan, self.merged).items():
-                self.local_slots[key] = max(self.local_slots[key], len(nets))
-        for band in self.merged:
-            nets = global_nets.get((band, "low"), set()) | global_nets.get((band, "high"), set())
-            self.tracks[(band, "low")] = shielded(nets)
-            self.tracks[(band, "high")] = []
-        for band in (2, 4):
-            low, high = self.tracks[(band, "low")], self.tracks[(band, "high")]
-            if low and high and signal_class(low[-1]) is not None and signal_class(high[0]) is not None:
-                self.tracks[(band, "low")] = low + [SHIELD]
-
-        y = 0.0
-        for band in range(7):
-            self.band_bottom[band] = snap(y)
-            if band % 2 == 0:
-                y = self.place_tracks(band, y)
-            else:
-                below, above, widest = self.zones(band)
-                self.diff_bottom[band] = snap(y + below)
-                y = y + below + widest + above
-            self.band_top[band] = snap(y)
-        self.height = snap(y)
-
-    def mergeable(self, band):
-        """True where one set of tracks can serve both sides of a track band.
-
-        That holds when every strip coming up lies at least 0.5 um in x from every strip coming down, or
-        carries the same net and overlaps it, so that both end on one track and share a via.
-        """
-        for plan in self.plans:
-            for x_up, net_up in exits(plan, band - 1, "top"):
-                for x_down, net_down in exits(plan, band + 1, "bottom"):
-                    apart = abs(x_up - x_down)
-                    if apart < 0.5 and not (net_up == net_down and apart < STRIP - 0.02):
-                        return False
-        return True
-
-    def group(self, band, group):
-        return "low" if band in self.merged else group
-
-    def inner(self, band):
-        """Heights of the gate contacts below and above the diffusions, and the widest diffusion."""
-        strips = [strip for plan in self.plans for strip in plan.strips[band]]
-        widest = max(strip.width for strip in strips)
-        below = GATE_ZONE if any(strip.gate_side == "bottom" for strip in strips) else 0
-        above = max([widest] + [strip.width + GATE_ZONE for strip in strips if strip.gate_side == "top"])
-        return below, above, widest
-
-    def tap_sides(self, band):
-        sides = {tuple(side for side, _ in plan.taps[band]) for plan in self.plans}
-        if len(sides) != 1:
-            raise SystemExit(f"band {band} has taps that differ between cells")
-        return sides.pop()
-
-    def zones(self, band):
-        below, above, widest = self.inner(band)
-        sides = self.tap_sides(band)
-        tap = TAP_GAP + TAP_HEIGHT
-        below = below + (tap if "bottom" in sides else 0) + EDGE
-        above = above - widest + (tap if "top" in sides else 0) + EDGE
-        return snap(below), snap(above), widest
-
-    def place_tracks(self, band, y):
-        pitch = SIGNAL_PITCH if band == 2 else PITCH
-        y += 0.3 + pitch / 2
-        for group in ("low", "high"):
-            names = self.tracks[(band, group)]
-            slots = self.local_slots[(band, group)]
-            entries = [("global", net) for net in names]
-            locals_ = [("local", slot) for slot in range(slots)]
-            entries = locals_ + entries if group == "low" else entries + locals_[::-1]
-            for kind, key in entries:
-                if kind == "global":
-                    self.y_global.setdefault((band, group, key), []).append(snap(y))
-                else:
-                    self.y_local[(band, group, key)] = snap(y)
-                y += pitch
-        return y - pitch / 2 + 0.3
-
-    def tap_y(self, band, side):
-        below, above, _ = self.inner(band)
-        if side == "top":
-            inner = self.diff_bottom[band] + above
-            return snap(inner + TAP_GAP), snap(inner + TAP_GAP + TAP_HEIGHT)
-        inner = self.diff_bottom[band] - below
-        return snap(inner - TAP_GAP - TAP_HEIGHT), snap(inner - TAP_GAP)
-
-
-def local_groups(plan, merged):
-    """Local nets of a plan by (track band, group), in a fixed order."""
-    groups = {}
-    for net, band, side in plan.accesses():
-        if net in plan.ports:
-            continue
-        track, group = track_band(band, side)
-        key = (track, "low" if track in merged else group)
-        groups.setdefault(key, [])
-        if net not in groups[key]:
-            groups[key].append(net)
-    return {key: sorted(nets) for key, nets in groups.items()}
+def row_geometry(plans, tracks):
+    """Band edges, diffusions, taps and track heights shared by every column of one kind of row."""
+    row = {"bottom": {}, "top": {}, "diff": {}, "widest": {}, "taps": {}, "tracks": {}}
+    y = 0.0
+    for band in range(7):
+        row["bottom"][band] = snap(y)
+        if band % 2 == 0:
+            pitch = SIGNAL_PITCH if band == 2 else PITCH
+            row["tracks"][band] = [snap(y + 0.3 + pitch / 2 + slot * pitch) for slot in range(len(tracks[band]))]
+            y += 0.6 + len(tracks[band]) * pitch
+        else:
+            strips = [strip for plan in plans for strip in plan["strips"][band]]
+            widest = max(strip.width for strip in strips)
+            below = GATE_ZONE if any(strip.gate_side == "bottom" for strip in strips) else 0
+            above = max([widest] + [strip.width + GATE_ZONE for strip in strips if strip.gate_side == "top"])
+            tap_sides = [side for side, _ in TAPS[band]]
+            under = snap(below + (TAP_GAP + TAP_HEIGHT if "bottom" in tap_sides else 0) + EDGE)
+            over = snap(above - widest + (TAP_GAP + TAP_HEIGHT if "top" in tap_sides else 0) + EDGE)
+            y0 = row["diff"][band] = snap(y + under)
+            row["widest"][band] = widest
+            row["taps"][(band, "top")] = (snap(y0 + above + TAP_GAP), snap(y0 + above + TAP_GAP + TAP_HEIGHT))
+            row["taps"][(band, "bottom")] = (snap(y0 - below - TAP_GAP - TAP_HEIGHT), snap(y0 - below - TAP_GAP))
+            y = y + under + widest + over
+        row["top"][band] = snap(y)
+    row["height"] = snap(y)
+    return row
 
 
 # DEVICES
-def strip_centres(strip, x):
-    """Centres of the sources and drains, and of the gates, of a strip whose left edge is x."""
-    regions = [snap(x + index * (SD + strip.length) + SD / 2) for index in range(len(strip.regions))]
-    gates = [centre(left + SD / 2, left + SD / 2 + strip.length) for left in regions[:-1]]
-    return regions, gates
-
-
-def exits(plan, band, side):
-    """(x, net) of every met1 strip that leaves a device band of a column on one side."""
-    found = []
-    x = MARGIN
-    for strip in plan.strips[band]:
-        x = snap(x)
-        regions, gates = strip_centres(strip, x)
-        found += [(cx, net) for cx, net in zip(regions, strip.regions)
-                  if net is not None and plan.sides[band][net] == side]
-        if strip.gate_side == side:
-            found += list(zip(gates, strip.gates))
-        x += strip.extent + STRIP_GAP
-    for tap_side, net in plan.taps[band]:
-        if tap_side == side and not plan.tap_crossed(band, tap_side, net):
-            found.append((snap(MARGIN / 2), net))
-    return found
-
-
 def mos(shapes, strip, x, y0):
     """One strip of fingers from its lower left corner, each gate contacted on the strip's gate side.
 
@@ -518,7 +361,7 @@ def mos(shapes, strip, x, y0):
     """
     y1 = y0 + strip.width
     shapes.box(DIFF, x, y0, x + strip.extent, y1)
-    centres, gate_centres = strip_centres(strip, x)
+    centres = [snap(x + index * (SD + strip.length) + SD / 2) for index in range(len(strip.regions))]
     rows_licon = spread(y0, y1, 0.17, 0.17, 0.06)
     contacts = []
     for centre_x, net in zip(centres, strip.regions):
@@ -535,7 +378,8 @@ def mos(shapes, strip, x, y0):
 
     gates = []
     half = strip.length / 2
-    for gate_x, net in zip(gate_centres, strip.gates):
+    for left, net in zip(centres, strip.gates):
+        gate_x = centre(left + SD / 2, left + SD / 2 + strip.length)
         if strip.gate_side == "top":
             shapes.box(POLY, gate_x - half, y0 - ENDCAP, gate_x + half, y1 + GATE_ZONE)
             if strip.length < 0.37:
@@ -556,350 +400,285 @@ def mos(shapes, strip, x, y0):
     return contacts, gates
 
 
-def tap(shapes, bottom, top, width, implant, crossings):
-    """A tap the width of the column, on li, with an mcon where a strip of its own net crosses it."""
-    middle = centre(bottom, top)
-    shapes.box(TAP, 0.3, bottom, width - 0.3, top)
-    shapes.box(implant, 0, bottom - 0.125, width, top + 0.125)
-    for x_cut in spread(0.3, width - 0.3, 0.17, 0.34, 0.12):
-        shapes.square(LICON, x_cut, middle, 0.17)
-    shapes.box(LI, 0.35, middle - 0.165, width - 0.35, middle + 0.165)
-    for x_cut in crossings:
-        shapes.square(MCON, x_cut, middle, 0.17)
+def tap(shapes, x1, y1, x2, y2, implant, crossings=(), metal=False):
+    """A tap on li, with an mcon where a strip of its own net crosses it, or along its length with metal."""
+    shapes.box(TAP, x1, y1, x2, y2)
+    shapes.box(implant, x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    along_x = x2 - x1 > y2 - y1
+    start, stop = (x1, x2) if along_x else (y1, y2)
+    middle = centre(y1, y2) if along_x else centre(x1, x2)
+
+    def at(position):
+        return (position, middle) if along_x else (middle, position)
+
+    for cut in spread(start, stop, 0.17, 0.34, 0.12):
+        shapes.square(LICON, *at(cut), 0.17)
+    li = (x1 + 0.05, middle - 0.165, x2 - 0.05, middle + 0.165) if along_x else \
+        (middle - 0.165, y1 + 0.05, middle + 0.165, y2 - 0.05)
+    shapes.box(LI, *li)
+    for cut in spread(start, stop, 0.17, 0.19, 0.15) if metal else crossings:
+        shapes.square(MCON, *at(cut), 0.17)
+    if metal:
+        shapes.box(MET1, *(li[0], middle - 0.16, li[2], middle + 0.16) if along_x else
+                   (middle - 0.16, li[1], middle + 0.16, li[3]))
     return middle
 
 
 # CELL DRAWING
-def band_width(plan, band):
-    strips = plan.strips[band]
-    return sum(s.extent for s in strips) + STRIP_GAP * (len(strips) - 1)
-
-
-def jumpers(plan, merged):
-    groups = local_groups(plan, merged)
-    result = {}
-    for band in (2, 4):
-        low, high = groups.get((band, "low"), []), groups.get((band, "high"), [])
-        result[band] = [net for net in low if net in high]
-    return result
-
-
-def jumper_x(plan, band, index):
-    """Jumpers stand just clear of the device bands on either side, to keep local tracks short."""
-    return snap(MARGIN + max(band_width(plan, band - 1), band_width(plan, band + 1)) + 0.9 + index * PITCH)
-
-
-def cell_width(plan, merged):
-    core = max(band_width(plan, band) for band in (1, 3, 5))
-    ends = [jumper_x(plan, band, len(nets) - 1) + MARGIN / 2
-            for band, nets in jumpers(plan, merged).items() if nets]
-    return snap(max([MARGIN + core + MARGIN] + ends))
-
-
-def draw_cell(layout, plan, row):
+def draw_cell(layout, plan, row, local_tracks):
     """Devices, taps, wells and local tracks of one column; returns its pins on the band edges."""
-    cell = layout.create_cell(plan.name)
+    cell = layout.create_cell(plan["name"])
     shapes = Shapes(layout, cell)
-    width = cell_width(plan, row.merged)
-    groups = local_groups(plan, row.merged)
-    slot_of = {key: {net: slot for slot, net in enumerate(nets)} for key, nets in groups.items()}
+    width = snap(2 * MARGIN + max(sum(s.extent for s in strips) + STRIP_GAP * (len(strips) - 1)
+                                  for strips in plan["strips"].values()))
     pins = []
-    vias = {}                   # (band, group, net) -> x of every via on a local track
+    vias = {}                   # y of a local track -> x of every via on it
 
     def reach(net, x, band, side, start):
         """A met1 strip from start to the band edge, or on to the local track and its via."""
-        track, group = track_band(band, side)
-        key = (track, row.group(track, group))
-        if net in plan.ports:
-            edge = row.band_top[band] if side == "top" else row.band_bottom[band]
-            shapes.vertical(MET1, x, start, edge)
+        if net in plan["ports"]:
+            shapes.vertical(MET1, x, start, row["top"][band] if side == "top" else row["bottom"][band])
             pins.append((net, x, band, side))
             return
-        y = row.y_local[key + (slot_of[key][net],)]
-        end = y + 0.16 if side == "top" else y - 0.16
-        shapes.vertical(MET1, x, start, end)
+        track = band + 1 if side == "top" else band - 1
+        if net not in local_tracks[track]:
+            raise SystemExit(f"{plan['name']}: no track for {net} in band {track}")
+        y = row["tracks"][track][local_tracks[track].index(net)]
+        shapes.vertical(MET1, x, start, y + 0.16 if side == "top" else y - 0.16)
         shapes.via1(x, y)
-        vias.setdefault(key + (net,), []).append(x)
+        vias.setdefault(y, []).append(x)
 
     for band in (1, 3, 5):
-        y0 = row.diff_bottom[band]
-        widest = max(s.width for p in row.plans for s in p.strips[band])
+        y0 = row["diff"][band]
+        crossings = {side: [] for side, _ in TAPS[band]}
         x = MARGIN
-        implant = NSDM if band == 1 else PSDM
-        tap_implant = PSDM if band == 1 else NSDM
-        crossings = {side: [] for side, _ in plan.taps[band]}
-        tap_nets = dict(plan.taps[band])
-
-        for strip in plan.strips[band]:
+        for strip in plan["strips"][band]:
             x = snap(x)
             contacts, gates = mos(shapes, strip, x, y0)
             for centre_x, net, low, high in contacts:
-                side = plan.sides[band][net]
+                side = plan["sides"][band][net]
                 reach(net, centre_x, band, side, low if side == "top" else high)
-                if tap_nets.get(side) == net:
+                if (side, net) in TAPS[band]:
                     crossings[side].append(centre_x)
             for gate_x, net, start in gates:
                 reach(net, gate_x, band, strip.gate_side, start)
             x += strip.extent + STRIP_GAP
-
-        shapes.box(implant, 0, y0 - 0.125, width, y0 + widest + 0.125)
+        shapes.box(NSDM if band == 1 else PSDM, 0, y0 - 0.125, width, y0 + row["widest"][band] + 0.125)
 
         # BODY TAPS
-        for tap_side, tap_net in plan.taps[band]:
-            tap_mid = tap(shapes, *row.tap_y(band, tap_side), width, tap_implant, crossings[tap_side])
+        for tap_side, tap_net in TAPS[band]:
+            bottom, top = row["taps"][(band, tap_side)]
+            middle = tap(shapes, 0.3, bottom, width - 0.3, top, PSDM if band == 1 else NSDM, crossings[tap_side])
+            shapes.box(PSDM if band == 1 else NSDM, 0, bottom - 0.125, width, top + 0.125)
             if not crossings[tap_side]:
                 stub = snap(MARGIN / 2)
-                shapes.square(MCON, stub, tap_mid, 0.17)
-                start = tap_mid - 0.145 if tap_side == "top" else tap_mid + 0.145
-                reach(tap_net, stub, band, tap_side, start)
+                shapes.square(MCON, stub, middle, 0.17)
+                reach(tap_net, stub, band, tap_side, middle - 0.145 if tap_side == "top" else middle + 0.145)
 
         if band in (3, 5):
-            shapes.box(NWELL, 0, row.band_bottom[band], width, row.band_top[band])
+            shapes.box(NWELL, 0, row["bottom"][band], width, row["top"][band])
 
-    # LOCAL TRACKS AND JUMPERS
-    for band, nets in jumpers(plan, row.merged).items():
-        for index, net in enumerate(nets):
-            x = jumper_x(plan, band, index)
-            y_low = row.y_local[(band, "low", slot_of[(band, "low")][net])]
-            y_high = row.y_local[(band, "high", slot_of[(band, "high")][net])]
-            shapes.vertical(MET1, x, y_low - 0.16, y_high + 0.16)
-            shapes.via1(x, y_low)
-            shapes.via1(x, y_high)
-            vias.setdefault((band, "low", net), []).append(x)
-            vias.setdefault((band, "high", net), []).append(x)
-    for (band, group, net), xs in vias.items():
-        y = row.y_local[(band, group, slot_of[(band, group)][net])]
+    # LOCAL TRACKS
+    for y, xs in vias.items():
         shapes.horizontal(MET2, y, min(xs) - 0.2, max(xs) + 0.2)
     return cell, width, pins
 
 
-# CAPACITORS
-def mim(shapes, x, y, width, length, edge, plate=0.3):
-    """capm of exactly width by length, contacted by via3 along one edge only.
+def draw_mim(layout, name, width, length):
+    """capm of exactly width by length on a met3 plate, its top plate reached by via3 along the lower edge only.
 
-    A met4 patch over the whole top plate would add its overlap with the bottom plate to the node, so the
-    top plate is reached by one strip along the edge that faces the lanes.
+    A met4 patch over the whole top plate would add its overlap with the bottom plate to the node.
     """
-    shapes.box(CAPM, x, y, x + width, y + length)
-    if plate:
-        shapes.box(MET3, x - plate, y - plate, x + width + plate, y + length + plate)
-    if edge == "right":
-        strip = (x + width - 0.8, y + 0.2, x + width - 0.2, y + length - 0.2)
-        cuts = [(x + width - 0.5, cy) for cy in spread(y + 0.2, y + length - 0.2, 0.2, 0.6, 0.1)]
-    else:
-        inner = y + length - 0.8 if edge == "top" else y + 0.2
-        strip = (x + 0.2, inner, x + width - 0.2, inner + 0.6)
-        cuts = [(cx, inner + 0.3) for cx in spread(x + 0.2, x + width - 0.2, 0.2, 0.6, 0.1)]
-    shapes.box(MET4, *strip)
-    for cx, cy in cuts:
-        shapes.square(VIA3, cx, cy, 0.2)
-    if edge == "right":
-        return x + width - 0.5, None
-    return None, (y + length - 0.5 if edge == "top" else y + 0.5)
+    cell = layout.create_cell(name)
+    shapes = Shapes(layout, cell)
+    shapes.box(CAPM, 0, 0, width, length)
+    shapes.box(MET3, -0.3, -0.3, width + 0.3, length + 0.3)
+    shapes.box(MET4, 0.2, 0.2, width - 0.2, 0.8)
+    for x in spread(0.2, width - 0.2, 0.2, 0.6, 0.1):
+        shapes.square(VIA3, x, 0.5, 0.2)
+    return cell
 
 
+# ARRAY
 def main():
     subckts = read_subckts("bif_gm", "bif_damp", "bif_cmfb", "bif_pole1")
     pole = subckts["bif_pole1"]
-    expected = "n1ip n1in n1qp n1qn n2ip n2in n2qp n2qn vbp vnw vcm vctl_i vctl_q cmfb_i cmfb_q vdd vss".split()
-    if pole["ports"] != expected:
+    if pole["ports"] != PORTS:
         raise SystemExit(f"bif_pole1 ports changed: {pole['ports']}")
+    placed = UPPER_UNITS + LOWER_UNITS + [name for name, _ in UPPER_CMFB + LOWER_CMFB]
+    if sorted(set(placed)) != sorted(pole["instances"]):
+        raise SystemExit(f"bif_pole1 instances differ from the floorplan: {sorted(pole['instances'])}")
+    caps = pole["devices"]
+    if sorted(name for quad in (C1_QUAD, BALLAST_QUAD) for row in quad for name in row) != sorted(caps):
+        raise SystemExit(f"bif_pole1 devices differ from the floorplan: {sorted(caps)}")
+
+    # CELL PLANS
+    cmfb = subckts["bif_cmfb"]
+    cmfb_devices = {name: dict(device, nodes=[CMFB_LOCALS.get(node, node) for node in device["nodes"]])
+                    for name, device in cmfb["devices"].items()}
+    plans = {block: cell_plan(block, subckts[block]["ports"], UNIT_CELL, UNIT_SIDES, UNIT_GATES,
+                              subckts[block]["devices"]) for block in ("bif_gm", "bif_damp")}
+    for half, table in CMFB_HALVES.items():
+        plans[half] = cell_plan(f"bif_cmfb_{half}", cmfb["ports"] + ["sumx"], table, CMFB_SIDES, CMFB_GATES,
+                                cmfb_devices)
+    for block, drawn in (("bif_gm", plans["bif_gm"]["devices"]), ("bif_damp", plans["bif_damp"]["devices"]),
+                         ("bif_cmfb", plans["a"]["devices"] + plans["b"]["devices"])):
+        if sorted(drawn) != sorted(subckts[block]["devices"]):
+            raise SystemExit(f"{block} devices differ from the cell table: {sorted(subckts[block]['devices'])}")
+    unit_end = end_plan("bif_pole1_dummy", plans["bif_gm"])
+    cmfb_end = end_plan("bif_pole1_cmfb_dummy", plans["a"])
+
+    def columns(placed, end):
+        """(plan, instance, the block's net of each port) left to right, the channel as None in the middle."""
+        found = []
+        for instance, plan in placed:
+            entry = pole["instances"][instance]
+            if plan["name"] not in (entry["cell"], f"{entry['cell']}_a", f"{entry['cell']}_b"):
+                raise SystemExit(f"{instance} is a {entry['cell']}, not a {plan['name']}")
+            rename = dict(zip(subckts[entry["cell"]]["ports"], entry["nodes"]), sumx=f"{instance}_sumx")
+            found.append((plan, instance, {net: rename[net] for net in plan["ports"]}))
+        ends = (end, None, {net: net for net in end["ports"]})
+        middle = len(found) // 2
+        return [ends] + found[:middle] + [None] + found[middle:] + [ends]
 
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("bif_pole1")
     shapes = Shapes(layout, top)
 
-    gm = gm_plan(subckts, "bif_gm")
-    damp = gm_plan(subckts, "bif_damp")
-    cmfb = cmfb_plan(subckts)
-    unit_dummy = dummy_plan("bif_pole1_dummy", gm)
-    cmfb_dummy = dummy_plan("bif_pole1_cmfb_dummy", cmfb)
-
-    # FLOORPLAN
-    # Each full-size I cell has its Q twin of the same group at the point reflection through the centre of
-    # the two rows, and each tenth-scale cell the other cell of its own channel.
-    upper = ["xcouple_q1", "xcouple_i1", "xterm_i", "xtrim_i1", "xtrim_q1", "xmain_i2", "xcouple_i2", "xcouple_q2"]
-    lower = ["xcouple_i3", "xcouple_q3", "xmain_q2", "xtrim_q2", "xtrim_i2", "xterm_q", "xcouple_q4", "xcouple_i4"]
-    if sorted(upper + lower + ["xcmfb_i", "xcmfb_q"]) != sorted(pole["instances"]):
-        raise SystemExit("bif_pole1 instances changed")
-    plans = {"bif_gm": gm, "bif_damp": damp, "bif_cmfb": cmfb}
-    rows = [("unit", lower), ("unit", upper), ("cmfb", ["xcmfb_i"]), ("cmfb", ["xcmfb_q"])]
-
-    def mapping(instance):
-        entry = pole["instances"][instance]
-        ports = subckts[entry["cell"]]["ports"]
-        return dict(zip(ports, entry["nodes"]))
-
-    def global_nets(plan_list):
-        found = {}
-        for plan, instance in plan_list:
-            rename = mapping(instance) if instance else {net: net for net in plan.ports}
-            for net, band, side in plan.accesses():
-                if net in plan.ports:
-                    found.setdefault(track_band(band, side), set()).add(rename[net])
-        return found
+    def insert(cell, trans, name=None):
+        """An instance in the top cell, named by GDS property 1 after the netlist's instance or device."""
+        array = db.CellInstArray(cell.cell_index(), trans)
+        if name is None:
+            top.insert(array)
+        else:
+            top.insert(array, layout.properties_id([[1, name]]))
 
     # ROWS
-    row_specs = []
-    for kind, instances in rows:
-        dummy = unit_dummy if kind == "unit" else cmfb_dummy
-        members = [(plans[pole["instances"][name]["cell"]], name) for name in instances]
-        members = [(dummy, None)] + members + [(dummy, None)]
-        row_specs.append((kind, members))
+    rows = [("unit", UNIT_TRACKS, [columns([(name, plans[pole["instances"][name]["cell"]]) for name in units],
+                                           unit_end) for units in (UPPER_UNITS, LOWER_UNITS)]),
+            ("cmfb", CMFB_TRACKS, [columns([(name, plans[half]) for name, half in halves], cmfb_end)
+                                   for halves in (UPPER_CMFB, LOWER_CMFB)])]
+    channel_half = snap(len(CHANNEL) * TRUNK_PITCH + TRUNK / 2 + MARGIN)
+    track_y = {}                # net -> y of every track and lane that its trunks reach
+    base = 0.0
+    for kind, track_tables, member_rows in rows:
+        tables = [{band: nets.split() for band, nets in table.items()} for table in track_tables]
+        distinct = {member[0]["name"]: member[0] for members in member_rows for member in filter(None, members)}
+        row = row_geometry(list(distinct.values()), tables[0])
+        drawn = {name: draw_cell(layout, plan, row, tables[0]) for name, plan in distinct.items()}
 
-    geometry = {}
-    for kind, members in row_specs:
-        if kind in geometry:
-            continue
-        same = [m for k, ms in row_specs if k == kind for m in ms]
-        distinct = list({plan.name: plan for plan, _ in same}.values())
-        geometry[kind] = Row(distinct, global_nets(same))
+        for members, tracks, flipped in zip(member_rows, tables, (False, True)):
+            sign = -1 if flipped else 1
+            widths = [drawn[m[0]["name"]][1] if m else 2 * channel_half for m in members]
+            if widths != widths[::-1]:
+                raise SystemExit(f"{kind} row columns are not symmetric about the axis: {widths}")
+            x = left_edge = -sum(widths) / 2
+            for member, width in zip(members, widths):
+                if member is not None:
+                    plan, instance, rename = member
+                    cell, _, pins = drawn[plan["name"]]
+                    insert(cell, db.Trans(0, flipped, nanometres(x), nanometres(sign * base)), instance)
+                    for net, px, band, side in pins:
+                        track = band + 1 if side == "top" else band - 1
+                        if rename[net] not in tracks[track]:
+                            raise SystemExit(f"{instance}: no track for {rename[net]} in band {track}")
+                        y = row["tracks"][track][tracks[track].index(rename[net])]
+                        edge, end = (row["top"][band], y + 0.16) if side == "top" else (row["bottom"][band], y - 0.16)
+                        shapes.vertical(MET1, x + px, sign * (base + edge), sign * (base + end))
+                        shapes.via1(x + px, snap(sign * (base + y)))
+                x += width
 
-    drawn = {}
-    for kind, row in geometry.items():
-        for plan in row.plans:
-            drawn[(kind, plan.name)] = draw_cell(layout, plan, row)
+            # FULL-WIDTH TRACKS
+            for band in (0, 2, 4, 6):
+                for net, y in zip(tracks[band], row["tracks"][band]):
+                    if net not in ("s1", "s2"):
+                        y = snap(sign * (base + y))
+                        shapes.horizontal(MET2, y, left_edge, -left_edge)
+                        track_y.setdefault(net, []).append(y)
+        base += row["height"]
 
-    # PLACEMENT
-    # A node track runs from its trunk to its last via and no further, so each amplifier has a row. The I and
-    # Q twins of a track are then stretched to the longer of the two, so that both nodes carry the same wire.
-    track_y = {}                # net -> y of every track and lane that its trunk must reach
-    placed = []                 # (kind, y_base, {(y, net): right end})
-    y_base = 0.0
-    for kind, members in row_specs:
-        row = geometry[kind]
-        x = 0.0
-        used = {}
-        for plan, instance in members:
-            cell, cell_w, pins = drawn[(kind, plan.name)]
-            top.insert(db.CellInstArray(cell.cell_index(), db.Trans(nanometres(x), nanometres(y_base))))
-            rename = mapping(instance) if instance else {net: net for net in plan.ports}
-            for net, px, band, side in pins:
-                track, group = track_band(band, side)
-                y_track = row.y_global[(track, row.group(track, group), rename[net])][0]
-                used[(y_track, rename[net])] = max(used.get((y_track, rename[net]), 0), x + px + 0.2)
-                edge = y_base + (row.band_top[band] if side == "top" else row.band_bottom[band])
-                end = y_base + y_track + (0.16 if side == "top" else -0.16)
-                shapes.vertical(MET1, x + px, edge, end)
-                shapes.via1(x + px, y_base + y_track)
-            x += cell_w
-        for (band, group, net), ys in row.y_global.items():
-            if net == SHIELD:
-                used.update({(y, SHIELD): x - 0.3 for y in ys})
-        placed.append((kind, y_base, used))
-        y_base = snap(y_base + row.height)
-    array_height = y_base
+    array_top = max(max(ys) for ys in track_y.values())
+    array_bottom = min(min(ys) for ys in track_y.values())
 
-    reach_of = {}
-    for kind, _, used in placed:
-        for (y, net), right_end in used.items():
-            reach_of[(kind, twin(net))] = max(reach_of.get((kind, twin(net)), 0), right_end)
-    tracks = []
-    for kind, base, used in placed:
-        for (y, net), right_end in sorted(used.items()):
-            track_y.setdefault(net, []).append(base + y)
-            tracks.append((net, base + y, reach_of[(kind, twin(net))]))
+    # CAPACITOR QUADS
+    # C1 above the array, the ballast below it. In each the row nearer the array leaves the channel free for
+    # the trunks, the lanes run between the two rows, and the far row is the near one mirrored about them.
+    # Each capacitor's top plate and bottom plate reach their lanes by met3 stubs beside the plate.
+    for index, (quad, direction, base) in enumerate(((C1_QUAD, 1, array_top), (BALLAST_QUAD, -1, array_bottom))):
+        size = caps[quad[0][0]]["w"]
+        if any((caps[name]["w"], caps[name]["l"]) != (size, size) for row in quad for name in row):
+            raise SystemExit(f"{quad[0][0]} and the rest of its quad are not squares of one size")
+        mim = draw_mim(layout, f"bif_pole1_mim_{index + 1}", size, size)
+        near = base + direction * BLOCK_GAP
+        lane_start = near + direction * (size + PAD_CLEARANCE + 1.5)
+        lane_y = {}
+        for lane, net in enumerate(LANES):
+            lane_y.setdefault(net, []).append(snap(lane_start + direction * lane * LANE_PITCH))
+        far = lane_start + direction * ((len(LANES) - 1) * LANE_PITCH + 1.5 + PAD_CLEARANCE)
+        reach = channel_half + size + 2.0
+        for net, y in ((net, y) for net, ys in lane_y.items() for y in ys):
+            shapes.horizontal(MET2, y, -reach, reach)
+            track_y.setdefault(net, []).append(y)
+        for row_index, names in enumerate(quad):
+            # capm from its edge facing the lanes outward
+            edge = near + direction * size if row_index == 0 else far
+            outward = -direction if row_index == 0 else direction
+            for side, name in zip((-1, 1), names):
+                top_net, bottom_net = caps[name]["nodes"]
+                left = channel_half if side == 1 else -channel_half - size
+                insert(mim, db.Trans(0, outward < 0, nanometres(left), nanometres(edge)), name)
+                # stubs of the left capacitor, mirrored on the right
+                top_x, bottom_x = (side * snap(channel_half + size * share)
+                                   for share in ((0.2, 0.4), (0.6, 0.8))[row_index])
+                pad = edge - outward * PAD_CLEARANCE
+                shapes.vertical(MET4, top_x, edge + outward * 0.8, pad, width=0.6)
+                shapes.via3(top_x, pad)
+                top_lane = min(lane_y[top_net], key=lambda y: abs(y - pad))
+                bottom_lane = min(lane_y[bottom_net], key=lambda y: abs(y - pad))
+                shapes.vertical(MET3, top_x, pad, top_lane - outward * 0.2, width=0.4)
+                shapes.via2(top_x, top_lane)
+                shapes.vertical(MET3, bottom_x, edge, bottom_lane - outward * 0.2, width=0.4)
+                shapes.via2(bottom_x, bottom_lane)
 
     # TRUNKS
-    # Left of the array, outermost first: vss, the node 1 lines that the capacitors reach (I and Q apart),
-    # then the rest.
-    order = ["vss", "n1ip", "n1in", "vdd", "n1qp", "n1qn", "vbp", "vcm", "n2ip", "n2in", "n2qp", "n2qn",
-             "vnw", "cmfb_i", "cmfb_q", "vctl_i", "vctl_q"]
-    missing = set(track_y) - set(order)
+    # Each I trunk at -x and its Q twin at +x reach the same span, so the channel is its own mirror.
+    trunk_x = {"vss": [0.0]}
+    for index, net in enumerate(CHANNEL):
+        x = snap((index + 1) * TRUNK_PITCH)
+        trunk_x.setdefault(net, []).append(-x)
+        trunk_x.setdefault(other_channel(net), []).append(x)
+    missing = set(track_y) - set(trunk_x)
     if missing:
         raise SystemExit(f"no trunk for {sorted(missing)}")
-    trunk_x = {net: snap(-1.5 - (len(order) - 1 - index) * TRUNK_PITCH) for index, net in enumerate(order)}
-    for net, y, right_end in tracks:
-        shapes.horizontal(MET2, y, trunk_x[net] - 0.2, right_end)
-        shapes.via2(trunk_x[net], y)
+    for net, xs in trunk_x.items():
+        ys = track_y[net] + track_y.get(other_channel(net), [])
+        for x in xs:
+            shapes.vertical(MET3, x, min(ys) - 0.3, max(ys) + 0.3, width=TRUNK)
+            for y in sorted(set(track_y[net])):
+                shapes.via2(x, y)
 
-    # CAPACITOR BLOCK
-    caps = {name: device for name, device in pole["devices"].items() if "cap_mim" in device["model"]}
-    ballast = {device["nodes"][0]: (name, device) for name, device in caps.items() if device["nodes"][1] == "vss"}
-    halves = {name: device for name, device in caps.items() if device["nodes"][1] != "vss"}
-    if sorted(ballast) != ["n1in", "n1ip", "n1qn", "n1qp"] or len(halves) != 4:
-        raise SystemExit("bif_pole1 capacitors changed")
-    spans = []                  # (net, y) met4 lanes to the trunks, drawn last
-
-    def lane(net, x_from, y):
-        spans.append((net, x_from, y))
-
-    right = trunk_x["vss"] - 2.0
-    gap = 2.4
-
-    # Ballast quad: ip and in on one diagonal, qp and qn on the other, on one vss plate.
-    side = max(d["w"] for _, d in ballast.values())
-    quad = [["n1qn", "n1ip"], ["n1in", "n1qp"]]       # [top row, bottom row], left to right
-    block_right = right - 1.5
-    x_left = snap(block_right - 2 * side - gap)
-    y_bottom = snap(array_height / 2 - side - gap / 2 - 12)
-    shapes.box(MET3, x_left - 0.3, y_bottom - 0.3, block_right + 0.3, y_bottom + 2 * side + gap + 0.3)
-    shapes.horizontal(MET3, y_bottom + side, block_right, trunk_x["vss"] + 0.2, width=1.0)
-    lanes_above = y_bottom + 2 * side + gap + 1.8
-    lanes_below = y_bottom - 1.8
-    for r, row_nets in enumerate(quad):
-        for c, net in enumerate(row_nets):
-            name, device = ballast[net]
-            w, l = device["w"], device["l"]
-            cx = x_left + c * (side + gap)
-            cy = y_bottom + (1 - r) * (side + gap)
-            if c == 1:
-                strip_x, _ = mim(shapes, cx, cy, w, l, "right", plate=0)
-                lane(net, strip_x, centre(cy, cy + l))
-            else:
-                _, strip_y = mim(shapes, cx, cy, w, l, "top" if r == 0 else "bottom", plate=0)
-                y_lane = lanes_above if r == 0 else lanes_below
-                tab = centre(cx, cx + w)
-                shapes.vertical(MET4, tab, strip_y, y_lane, width=0.6)
-                lane(net, tab, y_lane)
-
-    # C1 quad above the ballast: each half's top plate and bottom plate on the same node's trunk.
-    size = max(max(d["w"], d["l"]) for d in halves.values())
-    quad_bottom = snap(lanes_above + 6.0)
-    quad_left = snap(block_right - 2 * size - 2 * gap)
-    positions = {}
-    order_halves = [["xcap_q1b", "xcap_i1a"], ["xcap_i1b", "xcap_q1a"]]
-    for r, names in enumerate(order_halves):
-        for c, name in enumerate(names):
-            positions[name] = (c, r, quad_left + c * (size + 2 * gap), quad_bottom + (1 - r) * (size + 2 * gap))
-    for name, (c, r, cx, cy) in positions.items():
-        device = halves[name]
-        w, l = device["w"], device["l"]
-        top_net, bottom_net = device["nodes"]
-        if c == 1:
-            strip_x, _ = mim(shapes, cx, cy, w, l, "right")
-            lane(top_net, strip_x, centre(cy, cy + l) + 2.0)
-            shapes.horizontal(MET3, centre(cy, cy + l) - 2.0, cx + w, cx + w + 1.2, width=1.0)
-            shapes.via3(cx + w + 0.9, centre(cy, cy + l) - 2.0)
-            lane(bottom_net, cx + w + 0.9, centre(cy, cy + l) - 2.0)
-        else:
-            _, strip_y = mim(shapes, cx, cy, w, l, "top" if r == 0 else "bottom")
-            outward = 1 if r == 0 else -1
-            edge = cy + l + 0.3 if r == 0 else cy - 0.3
-            y_near = edge + outward * 1.8
-            y_far = edge + outward * 3.0
-            tab_top = snap(cx + w * 0.3)
-            tab_bottom = snap(cx + w * 0.7)
-            shapes.vertical(MET4, tab_top, strip_y, y_far, width=0.6)
-            lane(top_net, tab_top, y_far)
-            shapes.vertical(MET3, tab_bottom, edge - outward * 0.3, y_near, width=1.0)
-            shapes.via3(tab_bottom, y_near)
-            lane(bottom_net, tab_bottom, y_near)
-
-    for net, x_from, y in spans:
-        shapes.horizontal(MET4, y, x_from, trunk_x[net] + 0.2, width=0.6)
-        shapes.via3(trunk_x[net], y)
-        track_y.setdefault(net, []).append(y)
-
-    for net, x in trunk_x.items():
-        ys = track_y[net]
-        shapes.vertical(MET3, x, min(ys) - 0.3, max(ys) + 0.3, width=TRUNK)
+    # SUBSTRATE RING
+    box = top.dbbox()
+    x1, y1, x2, y2 = box.left - RING_GAP, box.bottom - RING_GAP, box.right + RING_GAP, box.top + RING_GAP
+    tap(shapes, x1, y1, x2, y1 + TAP_HEIGHT, PSDM, metal=True)
+    tap(shapes, x1, y2 - TAP_HEIGHT, x2, y2, PSDM, metal=True)
+    tap(shapes, x1, y1 + 1.0, x1 + TAP_HEIGHT, y2 - 1.0, PSDM, metal=True)
+    tap(shapes, x2 - TAP_HEIGHT, y1 + 1.0, x2, y2 - 1.0, PSDM, metal=True)
+    for middle in (x1 + TAP_HEIGHT / 2, x2 - TAP_HEIGHT / 2):
+        shapes.vertical(MET1, middle, y1, y2)
+        shapes.vertical(PSDM, middle, y1, y2, width=TAP_HEIGHT + 0.25)
+    for y in track_y["vss"]:
+        shapes.horizontal(MET2, y, x1, x2)
+        shapes.via1(x1 + TAP_HEIGHT / 2, y)
+        shapes.via1(x2 - TAP_HEIGHT / 2, y)
 
     # PORT LABELS
-    for net in pole["ports"]:
-        ys = sorted(track_y[net])
-        shapes.label(MET3_LABEL, trunk_x[net], ys[len(ys) // 2], net)
+    for net in PORTS:
+        ys = track_y[net] + track_y.get(other_channel(net), [])
+        for x in trunk_x[net]:
+            top.shapes(layout.layer(*MET3_LABEL)).insert(
+                db.Text(net, db.Trans(nanometres(x), nanometres(centre(min(ys), max(ys))))))
 
     OUT.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(OUT))

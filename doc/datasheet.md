@@ -152,7 +152,7 @@ At power-up the register resets to code 7, the code that tt trims to. The tran b
 | bif_bias | I0 4.51 uA at tt, DAC range 3.89, steps 8.4 to 10.1% in IB at tt | schematic, startup and dac benches | doc/bias.md |
 | bif_cmfb | six loops, phase margin 66 to 76 deg over the corners and 52 to 87 deg over the crossings | extracted, cmfb bench; crossings | doc/failure_cmfb_loop.md |
 | bif_receiver | common-gate PMOS on each pin carrying the whole mixer current, 6.75 folded sources on the node 1 CMFB line | schematic | doc/failure_receiver_pin_sink.md |
-| bif_pole1 | drawn core, 575.9 by 230.2 um (132,604 um2), DRC and LVS clean (176 devices) | layout, `signoff run signoff/bif_pole1.toml` | doc/layout_pole1.md, doc/layout_pole1.png |
+| bif_pole1 | drawn core, 659.3 by 307.2 um (202,514 um2), DRC and LVS clean (176 devices) | layout, `signoff run signoff/bif_pole1.toml` | doc/layout_pole1.md, doc/layout_pole1.png |
 
 ## Limitations
 
