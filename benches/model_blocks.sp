@@ -60,8 +60,8 @@ xmim1 m1 0 sky130_fd_pr__cap_mim_m3_1 w=4.43 l=4.43
 xmim2 m2 0 sky130_fd_pr__cap_mim_m3_1 w=4.43 l=4.43
 xmim3 m3 0 sky130_fd_pr__cap_mim_m3_1 w=4.43 l=4.43
 xmim4 m4 0 sky130_fd_pr__cap_mim_m3_1 w=4.43 l=4.43
-xmim5 m5 0 sky130_fd_pr__cap_mim_m3_1 w=21.18 l=21.18
-xmim6 m6 0 sky130_fd_pr__cap_mim_m3_1 w=11.42 l=11.42
+xmim5 m5 0 sky130_fd_pr__cap_mim_m3_1 w=18.98 l=18.98
+xmim6 m6 0 sky130_fd_pr__cap_mim_m3_1 w=8.30 l=8.30
 
 .control
 set units=radians

@@ -385,3 +385,85 @@ names, with pole 1 extracted.
      - minor
      - doc/headroom.md is redone from the runs of this revision.
      - gm bench at tt, slow and fast (`signoff sim signoff/bitimage_filter.toml gm --corner tt,slow,fast --samples 0`, this revision), margins and gds in doc/headroom.md.
+
+Review of the drawn pole 1
+--------------------------
+
+A review of the built GDS of pole 1 found that its core was not common-centroid and that its I and Q
+halves were wired differently. The core is now drawn from a floorplan table (doc/layout_pole1.md): every
+matched group is a cross-quad about the array centre, with I and Q mirrored about a central trunk channel.
+"Balance bench" is the command bench balance of signoff/bitimage_filter.toml, which reads the group
+centroids from the GDS of `make layout` (GDS property 1 names the netlist instance of each placed cell)
+and the couplings from the extracted netlist of the run; "sign-off run" is the one that the README names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 40
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its status
+   * - 48
+     - The centroid of the I terminations and main cells lies 138.4 um from that of the Q ones.
+     - serious
+     - xterm_i and xmain_i2 at the two ends of one diagonal of a cross-quad, xterm_q and xmain_q2 on the
+       other.
+     - Balance bench, row balance_centroid (offset_term_main_um): 0 um, met.
+   * - 49
+     - The six full-size I cells lie 19.25 um above the Q cells.
+     - serious
+     - Every group of full-size cells is a cross-quad over a column pair and the two unit rows.
+     - Balance bench, offset_term_main_um and offset_couple_um: 0 um, met.
+   * - 50
+     - The two CMFB amplifiers are stacked 45.1 um apart.
+     - serious
+     - Each amplifier is drawn as two half-columns of equal devices, one above and one below the unit rows,
+       crossed between I and Q.
+     - Balance bench, offset_cmfb_um: 0 um, met.
+   * - 51
+     - Dummies are one finger at each strip end, at unequal distances from the devices they guard.
+     - minor
+     - Every band of every cell ends in a body-tied dummy of its neighbour's size, the same on both sides.
+       It shares the diffusion where the strip ends on its body net (gm sources and loads). At strips that
+       end on a signal or source node (input, triode, CMFB sense and degeneration strips) the dummy stands
+       one strip gap away: a dummy abutted there has its drain and source on that node, which LVS keeps as
+       a device unless the block netlists hold it too.
+     - Not closed: listed in signoff/pending (bif_pole1_signal_dummies). LVS of the abutted version was
+       run once and failed (233 devices drawn against 140 in the schematic of those bands).
+   * - 52
+     - Pairs with two fingers are drawn AABB, so the load's p and n centroids are 16.9 um apart.
+     - serious
+     - gm sources and loads AABBBBAA, CMFB tails ABBA. Each device keeps its total width (24, 64 and 8.4 um
+       in the extraction).
+     - LVS of the sign-off run (176 devices match). The device-level p/n centroids are not printed by a
+       bench; the balance bench prints the p/n difference of node 1's wiring (n1_pn_pct).
+   * - 53
+     - I and Q are wired differently: n1qn to vbp 8.09 fF against n1in to vbp 0.18 fF, vctl_i to vbp
+       12.8 fF against vctl_q to vbp 0.13 fF.
+     - serious
+     - I trunks left of the axis and their Q twins at the mirror position, tracks the full row width, the
+       capacitor lanes mirrored.
+     - Balance bench, rows balance_node1 (node 1 I against Q, at most 0.1 %) and balance_coupling (every
+       signal-to-bias coupling within 1 fF of its mirror).
+   * - 54
+     - The wire estimates of nodes 2 and 3 (30 and 20 fF a side) are far below the extraction's figure for
+       the same wiring.
+     - serious
+     - Rescaled from node 1's extracted wiring per unit column (23.6 fF a side): 378 fF a side for node 3
+       and 425 fF for node 2, split as on node 1 between the other side and vss. C2 and C3 are resized
+       from the nodes bench so that C1 = C3 = C2/2 at tt.
+     - nodes bench at tt (case 54 run in the README), then every row of the sign-off run.
+   * - 55
+     - layout/bif_pole1.py is 912 lines, a small router and a netlist-driven generator.
+     - minor
+     - The script is rewritten around floorplan, track and cell tables, one strip function, MIM and tap
+       functions, with no router. It is 691 lines, not a few hundred.
+     - Partly closed. The script stops with a message when ip/ no longer fits its tables (tried on copies
+       of ip/ with a missing instance, an extra device, unequal pair sizes, a broken chain).
+   * - 56
+     - No tap ring round the forward-biased wells.
+     - minor
+     - A p-tap ring on vss round the core, tied to the vss shield tracks.
+     - DRC (KLayout and Magic) and LVS of the sign-off run.

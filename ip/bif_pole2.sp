@@ -41,10 +41,10 @@ xcmfb_q n2qp n2qn vcm cmfb_q vbp vnw vdd vss bif_cmfb
 
 * INTEGRATING CAPACITORS
 * Sized from the nodes bench, so that with every device and wire counted C1 = C3 = C2/2 at tt.
-xcap_i2a n2ip n2in sky130_fd_pr__cap_mim_m3_1 w=21.18 l=21.18
-xcap_i2b n2in n2ip sky130_fd_pr__cap_mim_m3_1 w=21.18 l=21.18
-xcap_q2a n2qp n2qn sky130_fd_pr__cap_mim_m3_1 w=21.18 l=21.18
-xcap_q2b n2qn n2qp sky130_fd_pr__cap_mim_m3_1 w=21.18 l=21.18
+xcap_i2a n2ip n2in sky130_fd_pr__cap_mim_m3_1 w=18.98 l=18.98
+xcap_i2b n2in n2ip sky130_fd_pr__cap_mim_m3_1 w=18.98 l=18.98
+xcap_q2a n2qp n2qn sky130_fd_pr__cap_mim_m3_1 w=18.98 l=18.98
+xcap_q2b n2qn n2qp sky130_fd_pr__cap_mim_m3_1 w=18.98 l=18.98
 
 * COMMON-MODE BALLAST
 xcm_ip n2ip vss sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
@@ -53,9 +53,13 @@ xcm_qp n2qp vss sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 xcm_qn n2qn vss sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 
 * WIRE LOAD ESTIMATES
-cwire_n2ip n2ip vss 30f
-cwire_n2in n2in vss 30f
-cwire_n2qp n2qp vss 30f
-cwire_n2qn n2qn vss 30f
+* Node 1's extracted wiring is 23.6 fF a side for each of its 16 unit columns. Node 2 spans 18 unit
+* columns, so 425 fF a side, split as on node 1: 66 fF to the other side and the rest to vss.
+cwire_n2ip n2ip vss 359f
+cwire_n2in n2in vss 359f
+cwire_n2qp n2qp vss 359f
+cwire_n2qn n2qn vss 359f
+cwire_n2i n2ip n2in 66f
+cwire_n2q n2qp n2qn 66f
 
 .ends bif_pole2

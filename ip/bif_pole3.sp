@@ -36,15 +36,19 @@ xcmfb_q n3qp n3qn vcm cmfb_q vbp vnw vdd vss bif_cmfb
 * INTEGRATING CAPACITORS
 * Sized from the nodes bench, so that with every device and wire counted C1 = C3 = C2/2 at tt.
 * The 1 pF output loads to ground count as 0.5 pF of C3, so no ballast is placed here.
-xcap_i3a n3ip n3in sky130_fd_pr__cap_mim_m3_1 w=11.42 l=11.42
-xcap_i3b n3in n3ip sky130_fd_pr__cap_mim_m3_1 w=11.42 l=11.42
-xcap_q3a n3qp n3qn sky130_fd_pr__cap_mim_m3_1 w=11.42 l=11.42
-xcap_q3b n3qn n3qp sky130_fd_pr__cap_mim_m3_1 w=11.42 l=11.42
+xcap_i3a n3ip n3in sky130_fd_pr__cap_mim_m3_1 w=8.30 l=8.30
+xcap_i3b n3in n3ip sky130_fd_pr__cap_mim_m3_1 w=8.30 l=8.30
+xcap_q3a n3qp n3qn sky130_fd_pr__cap_mim_m3_1 w=8.30 l=8.30
+xcap_q3b n3qn n3qp sky130_fd_pr__cap_mim_m3_1 w=8.30 l=8.30
 
 * WIRE LOAD ESTIMATES
-cwire_n3ip n3ip vss 20f
-cwire_n3in n3in vss 20f
-cwire_n3qp n3qp vss 20f
-cwire_n3qn n3qn vss 20f
+* Node 3 spans the same 16 unit columns as node 1, so it carries node 1's extracted wiring: 378 fF a
+* side, of which 58 fF is to the other side of the node and the rest to vss and quiet lines.
+cwire_n3ip n3ip vss 320f
+cwire_n3in n3in vss 320f
+cwire_n3qp n3qp vss 320f
+cwire_n3qn n3qn vss 320f
+cwire_n3i n3ip n3in 58f
+cwire_n3q n3qp n3qn 58f
 
 .ends bif_pole3
