@@ -454,7 +454,8 @@ and the couplings from the extracted netlist of the run; "sign-off run" is the o
      - Rescaled from node 1's extracted wiring per unit column (23.6 fF a side): 378 fF a side for node 3
        and 425 fF for node 2, split as on node 1 between the other side and vss. C2 and C3 are resized
        from the nodes bench so that C1 = C3 = C2/2 at tt.
-     - nodes bench at tt (case 54 run in the README), then every row of the sign-off run.
+     - nodes bench at tt (`signoff sim signoff/bitimage_filter.toml nodes --corner tt --samples 0`,
+       revision d15ce2f): C1 1.538, C2 3.076 and C3 1.537 pF. Every row of the sign-off run.
    * - 55
      - layout/bif_pole1.py is 912 lines, a small router and a netlist-driven generator.
      - minor

@@ -14,39 +14,42 @@ Each path is a leapfrog third-order Butterworth lowpass (0.5 MHz cutoff), shifte
 
 ## Results
 
-From `signoff run signoff/bitimage_filter.toml` on revision 52b71f5 (the circuit of this revision, the run that CI repeats), after trim. Each bench whose figure depends on the trim code first sweeps the 16 codes and takes the one whose peak lies nearest 2 MHz. Pole 1 is drawn, and every figure of this table comes from the whole filter with the extracted pole 1 core (Magic, capacitance only) and the other blocks as schematics with junction areas and estimated wire loads. signoff's status lines say "on the schematic" for this configuration of kind models, but its netlist folder holds the extracted bif_pole1.
+From `signoff run signoff/bitimage_filter.toml` on revision d15ce2f (the circuit of this revision, the run that CI repeats), after trim. Each bench whose figure depends on the trim code first sweeps the 16 codes and takes the one whose peak lies nearest 2 MHz. Pole 1 is drawn as a common-centroid core. "Extracted" is the whole filter with the extracted pole 1 core (Magic, capacitance only) and the other blocks as schematics with junction areas and estimated wire loads; the wire loads of nodes 2 and 3 are node 1's extracted wiring per unit column. signoff's status lines say "on the schematic" for this configuration of kind models, but its netlist folder holds the extracted bif_pole1.
 
-| Row | Limit | tt | slow | fast |
-| --- | --- | --- | --- | --- |
-| Centre frequency (fc) | 1.9 to 2.1 MHz | 1.963 | 2.020 | 1.995 |
-| Image rejection, 1.5 to 2.5 MHz (irr_band) | at least 40 dB | 47.1 | 44.6 | 46.4 |
-| Image rejection at 2 MHz, worst of 30 samples (irr_mismatch) | at least 30 dB | 44.0 | | |
-| Gain at 2 MHz less gain at 3 MHz (att_3m) | at least 12 dB | 18.6 | 14.5 | 17.1 |
-| Peak transimpedance (main_gain) | 94 to 106 dBohm | 99.6 | 97.4 | 100.6 |
-| IM3, two 100 mV tones at 1.95 and 2.05 MHz (im3) | at most -35 dBc | -44.4 | -28.3 (open) | |
-| Supply current, 1.8 V, 27 C, at the code tt trims to (idd) | at most 450 uA | 235 | | |
-| Image rejection from a power-up transient, trim register in the run (main_tt) | at least 30 dB | 52.7 | | |
-| Worst CMFB phase margin of six loops (cmfb_pm) | at least 45 deg | 66.3 | 76.2 | 65.7 |
-| Bias current after a fast and a slow ramp (startup) | at least 1 uA | 4.51 | 3.10 | 6.44 |
-| Verilog-A model against the transistors, centre frequency (model_fc) | at most 3 % | 0.40 | 0.81 | 1.88 |
-| Verilog-A model against the transistors, passband gain (model_gain) | at most 0.5 dB | 0.12 | 0.10 | 0.24 |
-| Trim register testbench, failed checks (logic_bench) | 0 | 0 | | |
-| Trim register, unknown outputs after reset (logic_reset) | 0 | 0 | | |
-| Trim register routed on sky130hd, worst slack at slow and fast (flow_slack) | at least 0 ns | 0.141 | | |
-| Trim register, routing violations (flow_violations) | 0 | 0 | | |
-| Input-referred noise at 2 MHz, one input pair (noise_stretch, stretch) | at most 5 pA/rtHz | 5.43 | 5.46 | 5.66 |
-| Trim code picked | | 7 | 13 | 3 |
-| Peak less the middle of the -3 dB band | | -3 kHz | -44 kHz | -21 kHz |
+| Row | Limit | tt | slow | fast | Source |
+| --- | --- | --- | --- | --- | --- |
+| Centre frequency (fc) | 1.9 to 2.1 MHz | 2.006 | 1.986 | 2.029 | extracted |
+| Image rejection, 1.5 to 2.5 MHz (irr_band) | at least 40 dB | 46.7 | 45.7 | 46.2 | extracted |
+| Image rejection at 2 MHz, worst of 30 samples (irr_mismatch) | at least 30 dB | 45.2 | | | extracted |
+| Gain at 2 MHz less gain at 3 MHz (att_3m) | at least 12 dB | 16.6 | 15.6 | 15.7 | extracted |
+| Peak transimpedance (main_gain) | 94 to 106 dBohm | 99.6 | 97.9 | 100.6 | extracted |
+| IM3, two 100 mV tones at 1.95 and 2.05 MHz (im3) | at most -35 dBc | -44.2 | -27.8 (open) | | extracted |
+| Supply current, 1.8 V, 27 C, at the code tt trims to (idd) | at most 450 uA | 235 | | | extracted |
+| Image rejection from a power-up transient, trim register in the run (main_tt) | at least 30 dB | 53.0 | | | extracted |
+| Worst CMFB phase margin of six loops (cmfb_pm) | at least 45 deg | 63.4 | 72.5 | 62.3 | extracted |
+| Bias current after a fast and a slow ramp (startup) | at least 1 uA | 4.51 | 3.10 | 6.44 | schematic (bif_bias) |
+| Verilog-A model against the transistors, centre frequency (model_fc) | at most 3 % | 0.13 | 0.55 | 1.63 | model against extracted |
+| Verilog-A model against the transistors, passband gain (model_gain) | at most 0.5 dB | 0.08 | 0.07 | 0.20 | model against extracted |
+| Trim register testbench, failed checks (logic_bench) | 0 | 0 | | | RTL |
+| Trim register, unknown outputs after reset (logic_reset) | 0 | 0 | | | RTL |
+| Trim register routed on sky130hd, worst slack at slow and fast (flow_slack) | at least 0 ns | 0.141 | | | flow |
+| Trim register, routing violations (flow_violations) | 0 | 0 | | | flow |
+| Input-referred noise at 2 MHz, one input pair (noise_stretch, stretch) | at most 5 pA/rtHz | 5.42 | 5.26 | 5.67 | extracted |
+| Largest I/Q centroid offset of a matched group of pole 1 (balance_centroid, own row) | at most 0.1 um | 0 | | | layout (GDS) |
+| I/Q difference of node 1's wiring capacitance (balance_node1, own row) | at most 0.1 % | 0.030 | | | extracted pole 1 |
+| Largest difference of a signal-to-bias coupling from its I/Q mirror (balance_coupling, own row) | at most 1 fF | 0.76 | | | extracted pole 1 |
+| Trim code picked | | 7 | 12 | 3 | extracted |
+| Peak less the middle of the -3 dB band | | -16 kHz | -54 kHz | -24 kHz | extracted |
 
-`signoff run signoff/bif_pole1.toml` judges the drawn core alone: zero DRC errors in KLayout's kit deck and in Magic's full rules, an LVS match (176 devices, 17 ports), and irr_band on the extracted core in the full circuit at tt, slow and fast (doc/layout_pole1.md). It ends in SIGNOFF PASS.
+`signoff run signoff/bif_pole1.toml` judges the drawn core alone: zero DRC errors in KLayout's kit deck and in Magic's full rules, an LVS match (176 devices, 17 ports), and irr_band on the extracted core in the full circuit at tt, slow and fast (doc/layout_pole1.md). It ends in SIGNOFF PASS. The balance bench of signoff/bitimage_filter.toml reads the centroid of every matched I and Q group of pole 1 from the built GDS and the node 1 and coupling capacitances from the extracted netlist, for the three own rows above.
 
 The model rows compare the Verilog-A model (model/, doc/model.md), with its parameters from block runs at the same corner and code, against the extracted filter. The logic rows come from Icarus (rtl/tb/) and from the stock OpenROAD flow (flow/), which have no corners. The trim register runs in Icarus through ngspice's d_cosim in the power-up transient of main_tt, resets to code 7 and is written with the trimmed code during the supply ramp.
 
 Four planted faults ([[fault]] entries, tests/faults/) show that the sign-off catches a slip in the bias start-up (row startup), in a coupling cell (row model_gain), in the layout of pole 1 (LVS) and in the trim register (row logic_bench).
 
-IM3 at slow misses its row (-28.3 dBc against -35 dBc) after three recorded attempts on the wider cell of this revision (doc/headroom.md). It is listed in signoff/pending, so the run of signoff/bitimage_filter.toml ends in SIGNOFF OPEN. Only a final line of SIGNOFF PASS is signed off.
+IM3 at slow misses its row (-27.8 dBc against -35 dBc) after three recorded attempts on the wider cell of this revision (doc/headroom.md). It is listed in signoff/pending, so the run of signoff/bitimage_filter.toml ends in SIGNOFF OPEN. Only a final line of SIGNOFF PASS is signed off.
 
-The crossings of the specification's ranges are recorded in doc/crossings.md (`make crossings`, outside CI, on the schematic of every block). Every row that those runs measure is met at all ten crossings, among them sf and fs at 1.62 V, -40 C and 105 C with R and C high, and the trim picks codes 4 to 13 there, so no corner or crossing reaches an end of the range.
+The crossings of the specification's ranges are recorded in doc/crossings.md (`make crossings`, outside CI, on the schematic of every block, run on the circuit of revision 52b71f5 with the earlier pole 1 floorplan and the earlier wire loads of nodes 2 and 3; it has not been run again on this revision). Every row that those runs measure is met at all ten crossings, among them sf and fs at 1.62 V, -40 C and 105 C with R and C high, and the trim picks codes 4 to 13 there, so no corner or crossing reaches an end of the range.
 
 The datasheet is doc/datasheet.md, with its curves doc/response.png, doc/rejection.png, doc/trim.png, doc/model_sweeps.png and doc/model_mismatch.png and the layout doc/layout_pole1.png. The model records (doc/model_sweeps.md, doc/model_mismatch.md and their plots) were made on revision 5821894, before the unit cell was widened, and have not been made again.
 
@@ -57,7 +60,7 @@ Two commands on a machine with the tools below:
     make run      # the filter at typical: the benches that have rows, side by side at tt, then a table
     make test     # the measurement code's tests, then the whole sign-off of every configuration (what CI runs)
 
-Both install the Python packages of requirements.txt first, draw pole 1 (`make layout`), compile the Verilog-A model (`make model`) and the trim register for ngspice (`make rtl`). `make run` took 6 minutes with three benches at a time (`RUN_JOBS=3`). `.ci/run` calls `make test`, which took 25 minutes on 8 cores from a clean clone of revision 52b71f5 with an empty HOME, and 111 minutes of CPU time (the model bench, the trim register's flow and the four planted faults included). On a machine of 2 cores it needs about 60 minutes, within CI's 120 minutes.
+Both install the Python packages of requirements.txt first, draw pole 1 (`make layout`), compile the Verilog-A model (`make model`) and the trim register for ngspice (`make rtl`). `make run` took 6 minutes with three benches at a time (`RUN_JOBS=3`). `.ci/run` calls `make test`, which took 60 minutes on 8 cores from a clean clone of revision d15ce2f with an empty HOME, and 362 minutes of CPU time (the model bench, the trim register's flow and the four planted faults included). The same job took 111 minutes of CPU time on revision 52b71f5 in an earlier session on another machine, and 251 minutes on revision 833a6b9 of this one, so much of the rise is the machine. At 362 minutes a machine of 2 cores needs about 3 hours, over CI's 120 minutes; this stands in signoff/pending (ci_time).
 
 Other targets, outside CI: `make crossings` (doc/crossings.md), `make im3-mismatch` (IM3 at slow with 10 mismatch samples, doc/im3_mismatch.md), `make mixer-current` (the ac bench at tt with the mixer current 20% low and high), `make mismatch-doc` (doc/mismatch.md from the last sign-off run), `make model-sweeps` (doc/model_sweeps.md), `make model-mismatch` (1000 model samples, doc/model_mismatch.md), `make plots`, `make layout-png`, `make flow` and `make rtl-test` (the trim register's flow and testbenches alone), and single benches as `make ac`, `make gm` and so on.
 

@@ -9,7 +9,7 @@ Every figure names its source and the run that made it:
 - model: the Verilog-A model of doc/model.md, with its parameters from block runs at the same corner and code;
 - RTL and flow: Icarus, and the stock OpenROAD flow on sky130hd.
 
-"Sign-off run" is `signoff run signoff/bitimage_filter.toml` on revision 52b71f5, as CI runs it (README). Every bench that depends on the trim code first sweeps the 16 codes and takes the code whose peak lies nearest 2 MHz.
+"Sign-off run" is `signoff run signoff/bitimage_filter.toml` on revision d15ce2f, as CI runs it (README). Every bench that depends on the trim code first sweeps the 16 codes and takes the code whose peak lies nearest 2 MHz.
 
 ## Pins
 
@@ -43,7 +43,7 @@ Every figure names its source and the run that made it:
 | Input pin voltage | 1.40 V at tt (pin_v), 1.15 to 1.58 V over the corners and crossings, where the mixer's output must still be saturated | extracted, sign-off run and `make crossings` |
 | Output common mode | vcm: 0.38 V at tt, 0.25 V at slow, 0.49 V at fast | schematic, gm bench (doc/headroom.md) |
 | Transimpedance | (v(oip) - v(oin)) / i, with i the mixed-mode input current (i(iip) - i(iin))/2 | definition |
-| Signal for 100 mV differential peak at the output | 1.05 uA mixed-mode at tt, 1.32 to 1.39 uA at slow | extracted, im3 bench of the sign-off run |
+| Signal for 100 mV differential peak at the output | 1.05 uA mixed-mode at tt, 1.24 to 1.33 uA at slow | extracted, im3 bench of the sign-off run |
 | Supply current | 235 uA at 1.8 V, 27 C, at code 7, the code that tt trims to | extracted, idd bench of the sign-off run |
 
 The corners of the sign-off are tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, R and C high) and fast (ff, 1.98 V, 105 C, R and C low).
@@ -54,24 +54,24 @@ From the sign-off run, extracted, after trim. The margin is the distance to the 
 
 | Row | Limit | tt | slow | fast | Least margin |
 | --- | --- | --- | --- | --- | --- |
-| Centre frequency (fc) | 1.9 to 2.1 MHz | 1.963 | 2.020 | 1.995 | 63 kHz |
-| Image rejection, 1.5 to 2.5 MHz (irr_band) | at least 40 dB | 47.1 | 44.6 | 46.4 | 4.6 dB |
-| Gain at 2 MHz less gain at 3 MHz (att_3m) | at least 12 dB | 18.6 | 14.5 | 17.1 | 2.5 dB |
-| Peak transimpedance (main_gain) | 94 to 106 dBohm | 99.6 | 97.4 | 100.6 | 3.4 dB |
-| IM3, two 100 mV tones at 1.95 and 2.05 MHz (im3) | at most -35 dBc | -44.4 | -28.3 | | -6.7 dB (missed at slow) |
+| Centre frequency (fc) | 1.9 to 2.1 MHz | 2.006 | 1.986 | 2.029 | 71 kHz |
+| Image rejection, 1.5 to 2.5 MHz (irr_band) | at least 40 dB | 46.7 | 45.7 | 46.2 | 5.7 dB |
+| Gain at 2 MHz less gain at 3 MHz (att_3m) | at least 12 dB | 16.6 | 15.6 | 15.7 | 3.6 dB |
+| Peak transimpedance (main_gain) | 94 to 106 dBohm | 99.6 | 97.9 | 100.6 | 3.9 dB |
+| IM3, two 100 mV tones at 1.95 and 2.05 MHz (im3) | at most -35 dBc | -44.2 | -27.8 | | -7.2 dB (missed at slow) |
 | Supply current at the code tt trims to (idd) | at most 450 uA | 235 | | | 215 uA |
-| Image rejection of a 2 MHz tone after power-up, trim register in the run (main_tt) | at least 30 dB | 52.7 | | | 22.7 dB |
-| Worst phase margin of the six CMFB loops (cmfb_pm) | at least 45 deg | 66.3 | 76.2 | 65.7 | 20.7 deg |
+| Image rejection of a 2 MHz tone after power-up, trim register in the run (main_tt) | at least 30 dB | 53.0 | | | 23.0 dB |
+| Worst phase margin of the six CMFB loops (cmfb_pm) | at least 45 deg | 63.4 | 72.5 | 62.3 | 17.3 deg |
 | Bias current after a fast and a slow supply ramp (startup) | at least 1 uA | 4.51 | 3.10 | 6.44 | 2.10 uA |
-| Model against transistors, centre frequency (model_fc) | at most 3 % | 0.40 | 0.81 | 1.88 | 1.12 % |
-| Model against transistors, passband gain (model_gain) | at most 0.5 dB | 0.12 | 0.10 | 0.24 | 0.26 dB |
-| Input-referred noise at 2 MHz (noise_stretch, stretch) | at most 5 pA/rtHz | 5.43 | 5.46 | 5.66 | -0.66 pA/rtHz (missed) |
-| Trim code picked | | 7 | 13 | 3 | |
+| Model against transistors, centre frequency (model_fc) | at most 3 % | 0.13 | 0.55 | 1.63 | 1.37 % |
+| Model against transistors, passband gain (model_gain) | at most 0.5 dB | 0.08 | 0.07 | 0.20 | 0.30 dB |
+| Input-referred noise at 2 MHz (noise_stretch, stretch) | at most 5 pA/rtHz | 5.42 | 5.26 | 5.67 | -0.67 pA/rtHz (missed) |
+| Trim code picked | | 7 | 12 | 3 | |
 
 | Row | Limit | Figure | Source |
 | --- | --- | --- | --- |
-| Image rejection at 2 MHz, worst of 30 mismatch samples at tt (irr_mismatch) | at least 30 dB | 44.0 dB | extracted, sign-off run |
-| The same against the stretch goal (irr_mismatch_stretch) | at least 36 dB | 44.0 dB | extracted, sign-off run |
+| Image rejection at 2 MHz, worst of 30 mismatch samples at tt (irr_mismatch) | at least 30 dB | 45.2 dB | extracted, sign-off run |
+| The same against the stretch goal (irr_mismatch_stretch) | at least 36 dB | 45.2 dB | extracted, sign-off run |
 | Failed checks of the register's testbench (logic_bench) | 0 | 0 of 13,625 | RTL, sign-off run |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | RTL, sign-off run |
 | Worst setup or hold slack, slow and fast, 5% derate (flow_slack) | at least 0 ns | 0.141 ns | flow, sign-off run |
@@ -79,11 +79,11 @@ From the sign-off run, extracted, after trim. The margin is the distance to the 
 
 IM3 at slow misses its row after three recorded attempts on the cell of this revision (doc/headroom.md), and the noise misses its stretch goal at every corner. Both stand in signoff/pending or as stretch rows.
 
-doc/response.png shows the signal and image transimpedance of the I output at the three corners, and doc/rejection.png the image rejection over the channel (`make plots`, extracted).
+doc/response.png shows the signal and image transimpedance of the I output at the three corners, and doc/rejection.png the image rejection over the channel (extracted, the ac bench at tt, slow and fast on the circuit of revision d15ce2f, plotted by doc/plots.py as `make plots` does).
 
 ## Crossings
 
-`make crossings` runs the blocks' shortest benches and the ac bench at ten crossings of the specification's ranges, among them sf and fs at 1.62 V, -40 C and 105 C with R and C high (doc/crossings.md, extracted pole 1, on the circuit of revision 52b71f5). Every row that those runs measure is met at all ten, and the trim picks codes 4 to 13, so none reaches an end of the range. The least margins over the crossings are 44.0 dB of image rejection (ss, 1.62 V, -40 C, R and C low), 13.4 dB of attenuation at 3 MHz (ff, 1.62 V, 105 C, R and C low), 97.2 dBohm of transimpedance (sf, 1.62 V, 105 C, R and C high), 52.1 degrees of CMFB phase margin (ss, 1.98 V, -40 C, R and C high) and 2.9 uA of start-up current (sf, 1.62 V, -40 C, R and C high). At tt with R and C low, the ac bench at the fixed code 15 could not measure the band, because the response there does not fall 3 dB within the 4 MHz sweep; the trim never picks that code there (code 4).
+`make crossings` runs the blocks' shortest benches and the ac bench at ten crossings of the specification's ranges, among them sf and fs at 1.62 V, -40 C and 105 C with R and C high (doc/crossings.md, extracted pole 1, on the circuit of revision 52b71f5, with the earlier pole 1 floorplan and wire loads of nodes 2 and 3; not run again on this revision). Every row that those runs measure is met at all ten, and the trim picks codes 4 to 13, so none reaches an end of the range. The least margins over the crossings are 44.0 dB of image rejection (ss, 1.62 V, -40 C, R and C low), 13.4 dB of attenuation at 3 MHz (ff, 1.62 V, 105 C, R and C low), 97.2 dBohm of transimpedance (sf, 1.62 V, 105 C, R and C high), 52.1 degrees of CMFB phase margin (ss, 1.98 V, -40 C, R and C high) and 2.9 uA of start-up current (sf, 1.62 V, -40 C, R and C high). At tt with R and C low, the ac bench at the fixed code 15 could not measure the band, because the response there does not fall 3 dB within the 4 MHz sweep; the trim never picks that code there (code 4).
 
 ## Mixer current
 
@@ -105,7 +105,7 @@ The cells' input and triode devices sit in an n-well on vnw, forward biased by a
 
 ## Mismatch
 
-From the 30 fixed-seed samples at tt of the sign-off run (extracted, doc/mismatch.md), the worst image rejection at 2 MHz is 44.0 dB against the 30 dB row. Over 1.5 to 2.5 MHz the least of the samples is 39.7 dB, so the 40 dB of the nominal row irr_band is not held by every sample. The node common-mode offsets from vcm have a sigma of 7.6 mV over all six nodes and reach 24 mV.
+From the 30 fixed-seed samples at tt of the sign-off run (extracted, doc/mismatch.md), the worst image rejection at 2 MHz is 45.2 dB against the 30 dB row. Over 1.5 to 2.5 MHz the least of the samples is 39.7 dB, so the 40 dB of the nominal row irr_band is not held by every sample. The node common-mode offsets from vcm have a sigma of 6.4 mV over all six nodes and reach 26 mV.
 
 The model gives the distribution over 1000 fixed-seed samples at tt (`make model-mismatch`, doc/model_mismatch.md, histogram in doc/model_mismatch.png). That record and the model sweeps below were made on revision 5821894, with the narrower cell of the first drawn revision, and have not been made again for this one. The spread of the blocks comes from 30 samples of four cells and four MIM capacitors (schematic): 0.90% in g and 0.048% for a C1 half.
 
@@ -120,14 +120,14 @@ An I/Q error at the filter's input adds its own image. With 1% of gain error the
 
 The input-referred noise is the density of one input pair's mixed-mode current (i(iip) - i(iin))/2, with the I and Q pairs noisy and independent. It is the I output's noise at 2 MHz divided by sqrt(|Z_II|^2 + |Z_QI|^2), where Z_II and Z_QI are the transimpedances from the I pair and from the Q pair to the I output. The mixer's 200 kohm is noiseless in the bench, so the figure is the filter's own.
 
-| Noise bench, extracted, sign-off run | tt (code 7) | slow (code 13) | fast (code 3) |
+| Noise bench, extracted, sign-off run | tt (code 7) | slow (code 12) | fast (code 3) |
 | --- | --- | --- | --- |
-| Input-referred noise at 2 MHz | 5.43 pA/rtHz | 5.46 pA/rtHz | 5.66 pA/rtHz |
-| Z_II, Z_QI | 47.8, 47.9 kohm | 37.1, 37.1 kohm | 53.5, 53.4 kohm |
+| Input-referred noise at 2 MHz | 5.42 pA/rtHz | 5.26 pA/rtHz | 5.67 pA/rtHz |
+| Z_II, Z_QI | 48.0, 48.0 kohm | 39.5, 39.5 kohm | 53.5, 53.5 kohm |
 
 ## Linearity
 
-IM3 of two 100 mV tones at 1.95 and 2.05 MHz is -44.4 dBc at tt and -28.3 dBc at slow (extracted, sign-off run). Under mismatch at slow (10 fixed-seed samples, doc/im3_mismatch.md from `make im3-mismatch` on revision a6cceb6) IM3 lies between -28.8 and -26.7 dBc at trim codes 12 and 13. doc/headroom.md gives the budget and the attempts: at slow every load keeps 87 mV or more above VDSAT and no load's gds passes 0.72 uS over the swing, yet the loads' conductance over the swing, the common-mode ripple at the 100 kHz beat and the cells' own distortion together still leave the row 6.7 dB short.
+IM3 of two 100 mV tones at 1.95 and 2.05 MHz is -44.2 dBc at tt and -27.8 dBc at slow (extracted, sign-off run). Under mismatch at slow (10 fixed-seed samples, doc/im3_mismatch.md from `make im3-mismatch` on revision a6cceb6, with the earlier pole 1 floorplan) IM3 lies between -28.8 and -26.7 dBc at trim codes 12 and 13. doc/headroom.md gives the budget and the attempts: at slow every load keeps 87 mV or more above VDSAT and no load's gds passes 0.72 uS over the swing, yet the loads' conductance over the swing, the common-mode ripple at the 100 kHz beat and the cells' own distortion together still leave the row 7.2 dB short.
 
 ## Trim
 
@@ -150,9 +150,9 @@ At power-up the register resets to code 7, the code that tt trims to. The tran b
 | --- | --- | --- | --- |
 | bif_gm | g 4.88 uS at IB 2.25 uA, phase 0.06 deg at 2 MHz, two-tone IM3 -58.8 dBc at tt (-66.8 dBc at slow) | schematic, gm bench (doc/headroom.md) | doc/gm_cell.md |
 | bif_bias | I0 4.51 uA at tt, DAC range 3.89, steps 8.4 to 10.1% in IB at tt | schematic, startup and dac benches | doc/bias.md |
-| bif_cmfb | six loops, phase margin 66 to 76 deg over the corners and 52 to 87 deg over the crossings | extracted, cmfb bench; crossings | doc/failure_cmfb_loop.md |
+| bif_cmfb | six loops, phase margin 62 to 72 deg over the corners and 52 to 87 deg over the crossings | extracted, cmfb bench; crossings | doc/failure_cmfb_loop.md |
 | bif_receiver | common-gate PMOS on each pin carrying the whole mixer current, 6.75 folded sources on the node 1 CMFB line | schematic | doc/failure_receiver_pin_sink.md |
-| bif_pole1 | drawn core, 659.3 by 307.2 um (202,514 um2), DRC and LVS clean (176 devices) | layout, `signoff run signoff/bif_pole1.toml` | doc/layout_pole1.md, doc/layout_pole1.png |
+| bif_pole1 | drawn common-centroid core, 659.3 by 307.2 um (202,514 um2), DRC and LVS clean (176 devices), I/Q centroids coincident, node 1 I/Q wiring 0.03% apart | layout, `signoff run signoff/bif_pole1.toml` | doc/layout_pole1.md, doc/layout_pole1.png |
 
 ## Limitations
 
@@ -160,4 +160,4 @@ At power-up the register resets to code 7, the code that tt trims to. The tran b
 - The noise misses its stretch goal at every corner.
 - The model records (doc/model_sweeps.md, doc/model_mismatch.md) are of the first drawn revision.
 - During the supply ramp the internal nodes rise towards vdd for a few microseconds, until the CMFB loops and their start-up followers take hold.
-- Poles 2 and 3, the bias and the receivers are not drawn, so their wiring is an estimate.
+- Poles 2 and 3, the bias and the receivers are not drawn, so their wiring is an estimate. Nodes 2 and 3 carry the extracted wiring of node 1 per unit column (425 and 378 fF a side), and C2 and C3 are sized with it.

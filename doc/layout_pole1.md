@@ -76,7 +76,7 @@ The ports are in the schematic's order:
 
 ## Results
 
-From `signoff run signoff/bif_pole1.toml` on this revision (KLayout's kit deck with front end, back end and grid checks, Magic's full rules, Magic extraction with netgen, and the ac bench at each corner on the extracted core in the full circuit), with the GDS of `make layout`:
+From `signoff run signoff/bif_pole1.toml` in the CI run of revision d15ce2f (KLayout's kit deck with front end, back end and grid checks, Magic's full rules, Magic extraction with netgen, and the ac bench at each corner on the extracted core in the full circuit), with the GDS of `make layout`:
 
 | Check | Result |
 | --- | --- |
@@ -88,14 +88,14 @@ From `signoff run signoff/bif_pole1.toml` on this revision (KLayout's kit deck w
 | Planted fault c1_lane | caught by LVS (6 MIM capacitors in the layout, 8 in the schematic) |
 | Verdict | SIGNOFF PASS |
 
-Image rejection over 1.5 to 2.5 MHz (irr_band, at least 40 dB), extracted core in the full circuit, after trim:
+Image rejection over 1.5 to 2.5 MHz (irr_band, at least 40 dB), extracted core in the full circuit with the wire loads of nodes 2 and 3 rescaled from this extraction, after trim:
 
 | Corner | tt | slow | fast |
 | --- | --- | --- | --- |
-| irr_band | 48.0 dB | 45.1 dB | 47.1 dB |
-| Trim code | 7 | 13 | 3 |
-| Centre frequency | 2.013 MHz | 2.035 MHz | 2.036 MHz |
-| Gain at 2 MHz less gain at 3 MHz | 18.4 dB | 14.4 dB | 17.0 dB |
+| irr_band | 46.7 dB | 45.7 dB | 46.2 dB |
+| Trim code | 7 | 12 | 3 |
+| Centre frequency | 2.006 MHz | 1.986 MHz | 2.029 MHz |
+| Gain at 2 MHz less gain at 3 MHz | 16.6 dB | 15.6 dB | 15.7 dB |
 
 Wiring capacitance of the extracted core (sum of every wiring capacitor on the net):
 
@@ -103,6 +103,6 @@ Wiring capacitance of the extracted core (sum of every wiring capacitor on the n
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | Wiring (fF) | 377.0 | 378.6 | 377.5 | 377.9 | 77.5 | 78.1 | 509.3 | 509.3 | 97.9 | 98.3 | 118 | 8 |
 
-Node 1 carries 755.7 fF of wiring in I (n1ip and n1in) and 755.4 fF in Q, 0.04% apart. Every coupling of a signal net (n1, n2, vctl, cmfb) to a bias net (vbp, vnw, vcm, vdd, vss) lies within 0.8 fF of its mirror in the other channel; the largest difference is n1in to vss (218.5 fF) against n1qn to vss (217.7 fF). The I and Q centroids of gate area, or of capm area, coincide in every group. The sum node of each amplifier now runs from half a to half b through the array, at 118 fF. The nodes bench, which simulates the extracted core, is where C1 takes the wiring into account.
+Node 1 carries 755.7 fF of wiring in I (n1ip and n1in) and 755.4 fF in Q, 0.04% apart. Every coupling of a signal net (n1, n2, vctl, cmfb) to a bias net (vbp, vnw, vcm, vdd, vss) lies within 0.8 fF of its mirror in the other channel; the largest difference is n1in to vss (218.5 fF) against n1qn to vss (217.7 fF). The I and Q centroids of gate area, or of capm area, coincide in every group. The sum node of each amplifier now runs from half a to half b through the array, at 118 fF. The balance bench of the same CI run (signoff/bitimage_filter.toml) gives a centroid offset of 0 um in every group, node 1 at 697.3 fF of wiring in I against 697.1 fF in Q when the coupling between the two sides of a node is counted once (0.030%), and 0.76 fF as the largest mirrored coupling difference. The nodes bench, which simulates the extracted core, is where C1 takes the wiring into account.
 
 The image doc/layout_pole1.png is drawn from the built GDS by layout/render_png.py (`make layout-png`).
