@@ -159,6 +159,14 @@ def couplings(lines):
     return pairs
 
 
+def require_nets(pairs, nets):
+    """Every net that a figure compares must have wiring, or the figure would compare zeros."""
+    present = set().union(*pairs)
+    missing = sorted(set(nets) - present)
+    if missing:
+        raise MeasureError(f"the extracted {CELL} has no capacitor on {', '.join(missing)}")
+
+
 def total(pairs, nets):
     return sum(c for key, c in pairs.items() if key & set(nets) and len(key) == 2)
 
@@ -195,6 +203,7 @@ def main():
     if lines is None:
         raise MeasureError(f"{netlist} holds no extracted {CELL}")
     pairs = couplings(lines)
+    require_nets(pairs, NODE1_I + NODE1_Q + tuple(MIRROR) + BIAS)
     node_i, node_q = total(pairs, NODE1_I), total(pairs, NODE1_Q)
     report("n1_i_ff", node_i)
     report("n1_q_ff", node_q)

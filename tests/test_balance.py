@@ -2,7 +2,7 @@ import klayout.db as db
 import pytest
 
 from meas import MeasureError
-from meas.balance import NAME_PROPERTY, couplings, group_offset, members, mirrored, subckt_lines, total
+from meas.balance import NAME_PROPERTY, couplings, group_offset, members, mirrored, require_nets, subckt_lines, total
 
 
 def test_couplings_add_parallel_capacitors(cases):
@@ -74,3 +74,9 @@ def test_an_unplaced_member_fails(tmp_path):
     placed = members(drawn(tmp_path, [("a_i1", 0, 0)]))
     with pytest.raises(MeasureError, match="a_q1"):
         group_offset(placed, ["a_i1"], ["a_q1"])
+
+
+def test_a_net_with_no_wiring_fails(cases):
+    pairs = couplings(subckt_lines(cases / "balance_core.spice", "bif_pole1"))
+    with pytest.raises(MeasureError, match="vctl_q"):
+        require_nets(pairs, ("n1ip", "vctl_q"))
