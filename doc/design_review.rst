@@ -455,7 +455,10 @@ and the couplings from the extracted netlist of the run; "sign-off run" is the o
        and 425 fF for node 2, split as on node 1 between the other side and vss. C2 and C3 are resized
        from the nodes bench so that C1 = C3 = C2/2 at tt.
      - nodes bench at tt (`signoff sim signoff/bitimage_filter.toml nodes --corner tt --samples 0`,
-       revision d15ce2f): C1 1.538, C2 3.076 and C3 1.537 pF. Every row of the sign-off run.
+       revision d15ce2f): C1 1.538, C2 3.076 and C3 1.537 pF. Every row of the sign-off run. The ac and cmfb
+       benches at the other three corners where the window closes (`signoff sim crossings/crossings.toml ac cmfb
+       --corner fs_cold_rc_high,ff_hot_rc_high,sf_hot_rc_high --samples 0`, revision ae77876): every row met,
+       code 12 at all three, fc 1.961 to 2.037 MHz, irr_band at least 45.6 dB, main_gain at least 97.8 dBohm.
    * - 55
      - layout/bif_pole1.py is 912 lines, a small router and a netlist-driven generator.
      - minor

@@ -49,7 +49,7 @@ Four planted faults ([[fault]] entries, tests/faults/) show that the sign-off ca
 
 IM3 at slow misses its row (-27.8 dBc against -35 dBc) after three recorded attempts on the wider cell of this revision (doc/headroom.md). It is listed in signoff/pending, so the run of signoff/bitimage_filter.toml ends in SIGNOFF OPEN. Only a final line of SIGNOFF PASS is signed off.
 
-The crossings of the specification's ranges are recorded in doc/crossings.md (`make crossings`, outside CI, on the schematic of every block, run on the circuit of revision 52b71f5 with the earlier pole 1 floorplan and the earlier wire loads of nodes 2 and 3; it has not been run again on this revision). Every row that those runs measure is met at all ten crossings, among them sf and fs at 1.62 V, -40 C and 105 C with R and C high, and the trim picks codes 4 to 13 there, so no corner or crossing reaches an end of the range.
+The crossings of the specification's ranges are recorded in doc/crossings.md (`make crossings`, outside CI, on the schematic of every block, run on the circuit of revision 52b71f5 with the earlier pole 1 floorplan and the earlier wire loads of nodes 2 and 3; it has not been run again on this revision). On revision ae77876 the ac and cmfb benches were run again at fs -40 C, ff 105 C and sf 105 C, all at 1.62 V with R and C high (`signoff sim crossings/crossings.toml ac cmfb --corner fs_cold_rc_high,ff_hot_rc_high,sf_hot_rc_high --samples 0`): every row met, at code 12 in each. Every row that those runs measure is met at all ten crossings, among them sf and fs at 1.62 V, -40 C and 105 C with R and C high, and the trim picks codes 4 to 13 there, so no corner or crossing reaches an end of the range.
 
 The datasheet is doc/datasheet.md, with its curves doc/response.png, doc/rejection.png, doc/trim.png, doc/model_sweeps.png and doc/model_mismatch.png and the layout doc/layout_pole1.png. The model records (doc/model_sweeps.md, doc/model_mismatch.md and their plots) were made on revision 5821894, before the unit cell was widened, and have not been made again.
 
