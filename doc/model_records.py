@@ -19,7 +19,7 @@ from meas import MeasureError  # noqa: E402
 from meas.model import (distribution, iq_error_response, matching_estimate, mismatch_control,  # noqa: E402
                         mismatch_response, model_deck, quadrature_irr, response_figures, run_model, within_sigma)
 from meas.response import att, irr  # noqa: E402
-from meas.table import complex_column, read_table  # noqa: E402
+from meas.table import complex_column, read_table, sweep_rows  # noqa: E402
 
 USAGE = "usage: python3 doc/model_records.py {sweeps,mismatch}"
 CORNERS = ("tt", "slow", "fast")
@@ -78,7 +78,8 @@ def outputs_of(table):
 
 def sweep_figures(folder, code):
     names = [f"{kind}_{channel}_{part}" for kind in ("signal", "image") for channel in "iq" for part in ("re", "im")]
-    table = read_table(folder / f"sweep_{code}_ac.txt", ["frequency"] + names)
+    rows = sweep_rows((folder / f"sweep_{code}.sp").read_text())  # the model deck as it was run
+    table = read_table(folder / f"sweep_{code}_ac.txt", ["frequency"] + names, rows=rows)
     responses = outputs_of(table)
     found = response_figures(table["frequency"], responses)
     found["att_3m"] = att(table["frequency"], np.abs(responses["signal_i"]))

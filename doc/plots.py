@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from meas.response import NoPeakError, irr, peak  # noqa: E402
-from meas.table import complex_column, read_table  # noqa: E402
+from meas.table import complex_column, read_table, sweep_rows  # noqa: E402
 
 USAGE = "usage: python3 doc/plots.py AC_FOLDER OUT_FOLDER  (AC_FOLDER holds the ac bench's tt, slow and fast runs)"
 CORNERS = ("tt", "slow", "fast")
@@ -17,8 +17,9 @@ NAMES = ["frequency", "i_re", "i_im", "q_re", "q_im"]
 
 
 def outputs(run):
-    signal = read_table(run / "ac_signal.txt", NAMES)
-    image = read_table(run / "ac_image.txt", NAMES)
+    rows = sweep_rows((run / "ac.sp").read_text())  # the ac deck as it was run
+    signal = read_table(run / "ac_signal.txt", NAMES, rows=rows)
+    image = read_table(run / "ac_image.txt", NAMES, rows=rows)
     return (signal["frequency"], complex_column(signal, "i_re", "i_im"), complex_column(image, "i_re", "i_im"),
             complex_column(signal, "q_re", "q_im"), complex_column(image, "q_re", "q_im"))
 
@@ -59,8 +60,9 @@ def rejection(runs, out):
 
 def trim(run, out):
     codes, centres, outside = [], [], []
+    rows = sweep_rows((run / "trim.sp").read_text())  # the trim deck as it was run
     for code in range(16):
-        table = read_table(run / f"trim_{code}.txt", ["frequency", "i_re", "i_im"])
+        table = read_table(run / f"trim_{code}.txt", ["frequency", "i_re", "i_im"], rows=rows)
         # The trim sweep ends at 3 MHz, so the highest codes at tt have no peak inside it
         try:
             f_peak, _ = peak(table["frequency"], np.abs(complex_column(table, "i_re", "i_im")))

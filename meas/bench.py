@@ -10,7 +10,7 @@ from meas import MeasureError
 from meas.loop import phase_margin, return_ratio
 from meas.response import att, band_edges, input_noise, irr_at, irr_min, peak, pick_code
 from meas.spectrum import im3, irr_tran, tone
-from meas.table import complex_column, read_table
+from meas.table import complex_column, read_table, sweep_rows, tran_stop
 
 ROOT = Path(__file__).resolve().parent.parent
 CODES = range(16)
@@ -106,19 +106,20 @@ def report(name, value):
 
 
 # TRIM SEARCH
-def trim_sweeps(folder):
-    """|I output| against frequency for every code, from the trim deck's tables in folder."""
+def trim_sweeps(folder, rows):
+    """|I output| against frequency for every code, from the trim deck's tables in folder, rows each."""
     sweeps = {}
     for code in CODES:
-        table = read_table(Path(folder) / f"trim_{code}.txt", ["frequency", "i_re", "i_im"])
+        table = read_table(Path(folder) / f"trim_{code}.txt", ["frequency", "i_re", "i_im"], rows=rows)
         sweeps[code] = (table["frequency"], np.abs(complex_column(table, "i_re", "i_im")))
     return sweeps
 
 
 def trim(corner):
     """Pick the code whose peak lies nearest 2 MHz, from the deck's own 16-code sweep."""
-    simulate(corner, "trim", deck_text(corner, "trim"), [f"trim_{code}.txt" for code in CODES])
-    sweeps = trim_sweeps(corner.folder)
+    text = deck_text(corner, "trim")
+    simulate(corner, "trim", text, [f"trim_{code}.txt" for code in CODES])
+    sweeps = trim_sweeps(corner.folder, sweep_rows(text))
     pick = pick_code(sweeps)
     if pick.at_end:
         print(f"note: trim code {pick.code} is the end of the trim range", flush=True)
@@ -166,13 +167,14 @@ def bench_ac_code(corner):
 
 def measure_ac(corner, code, reference=None):
     """Figures of the ac deck at one code. With a reference sweep from the trim run, the two must agree."""
-    log = simulate(corner, "ac", deck_text(corner, "ac", {"code": code}), ["ac_signal.txt", "ac_image.txt"])
+    text = deck_text(corner, "ac", {"code": code})
+    log = simulate(corner, "ac", text, ["ac_signal.txt", "ac_image.txt"])
     operating = dict(re.findall(r"^(cm_offset_\w+|pin_v|well_ua) = (\S+)$", log.read_text(), re.MULTILINE))
     if len(operating) != 8:
         raise MeasureError(f"ac: the deck printed {len(operating)} of the 8 operating-point figures")
     names = ["frequency", "i_re", "i_im", "q_re", "q_im"]
-    signal = read_table(corner.folder / "ac_signal.txt", names)
-    image = read_table(corner.folder / "ac_image.txt", names)
+    signal = read_table(corner.folder / "ac_signal.txt", names, rows=sweep_rows(text))
+    image = read_table(corner.folder / "ac_image.txt", names, rows=sweep_rows(text))
     if not np.array_equal(signal["frequency"], image["frequency"]):
         raise MeasureError("signal and image sweeps differ in frequency")
     if reference is not None:
@@ -202,8 +204,10 @@ def measure_ac(corner, code, reference=None):
 
 def transimpedance_at(corner, code, frequencies):
     """|Zt| of the I and Q outputs at the given frequencies, from the ac deck's signal sweep."""
-    simulate(corner, "zt", deck_text(corner, "ac", {"code": code}), ["ac_signal.txt"])
-    table = read_table(corner.folder / "ac_signal.txt", ["frequency", "i_re", "i_im", "q_re", "q_im"])
+    text = deck_text(corner, "ac", {"code": code})
+    simulate(corner, "zt", text, ["ac_signal.txt"])
+    table = read_table(corner.folder / "ac_signal.txt", ["frequency", "i_re", "i_im", "q_re", "q_im"],
+                       rows=sweep_rows(text))
     freq = table["frequency"]
     values = []
     for column in ("i", "q"):
@@ -225,10 +229,9 @@ def bench_im3(corner):
     g = unit_g(zt_i + zt_q)
     drive = [0.1 / (0.5 * (a + b)) for a, b in zip(zt_i, zt_q)]
     for run in range(IM3_RUNS):
-        simulate(corner, "im3", deck_text(corner, "im3", {"code": code, "tone1": f"{drive[0]:.6e}",
-                                                          "tone2": f"{drive[1]:.6e}"}),
-                 ["im3.txt", "im3_nodes.txt", "im3_margins.txt", "im3_gds.txt"])
-        table = read_table(corner.folder / "im3.txt", ["time", "out_i", "out_q"])
+        text = deck_text(corner, "im3", {"code": code, "tone1": f"{drive[0]:.6e}", "tone2": f"{drive[1]:.6e}"})
+        simulate(corner, "im3", text, ["im3.txt", "im3_nodes.txt", "im3_margins.txt", "im3_gds.txt"])
+        table = read_table(corner.folder / "im3.txt", ["time", "out_i", "out_q"], stop=tran_stop(text))
         levels = [0.5 * (tone(table["time"], table["out_i"], f, cycles)[0] +
                          tone(table["time"], table["out_q"], f, cycles)[0])
                   for f, cycles in zip(tones, (39, 41))]
@@ -243,7 +246,7 @@ def bench_im3(corner):
         report(f"tone_{name}_mv", level * 1e3)
     for number, current in enumerate(drive, start=1):
         report(f"drive{number}_ua", current * 1e6)
-    compression(corner, g)
+    compression(corner, g, tran_stop(text))
 
 
 IM3_WINDOW = 20e-6
@@ -264,10 +267,11 @@ def unit_g(transimpedances):
     return 1 / (2 * zt)
 
 
-def most_gds(path, window=IM3_WINDOW):
-    """The largest gds of each group of the im3 deck's table over the last window, in siemens."""
+def most_gds(path, stop, window=IM3_WINDOW):
+    """The largest gds of each group of the im3 deck's table, which ends at stop, over the last window, in
+    siemens."""
     columns = [f"gds_{group}" for group in IM3_GROUPS]
-    table = read_table(path, ["time"] + columns)
+    table = read_table(path, ["time"] + columns, stop=stop)
     time = table["time"]
     if time[-1] - time[0] < window:
         raise MeasureError(f"{path}: the record is shorter than the {window * 1e6:g} us window")
@@ -284,12 +288,12 @@ def worst_over_g(conductances, g):
     return max(conductances.values()) / g
 
 
-def compression(corner, g):
+def compression(corner, g, stop):
     """Where the filter compresses: tones, IM3 and common-mode ripple of every node over the 20 us
     window, and the least saturation margin and largest gds of the sources fed by each node and of the
-    loads on it, the gds against the unit g."""
+    loads on it, the gds against the unit g. The im3 deck's tables end at stop."""
     sides = [f"n{node}{channel}{side}" for node in (1, 2, 3) for channel in "iq" for side in "pn"]
-    nodes = read_table(corner.folder / "im3_nodes.txt", ["time"] + sides)
+    nodes = read_table(corner.folder / "im3_nodes.txt", ["time"] + sides, stop=stop)
     time = nodes["time"]
     level = lambda values, f: tone(time, values, f, IM3_WINDOW_CYCLES[f])[0]
     for node in (1, 2, 3):
@@ -311,12 +315,12 @@ def compression(corner, g):
         report(f"n{node}_lowest_v", low)
         report(f"n{node}_highest_v", high)
     groups = [f"margin_{group}" for group in IM3_GROUPS]
-    margins = read_table(corner.folder / "im3_margins.txt", ["time"] + groups)
+    margins = read_table(corner.folder / "im3_margins.txt", ["time"] + groups, stop=stop)
     window = margins["time"] >= margins["time"][-1] - IM3_WINDOW
     for group in groups:
         report(f"{group.replace('margin_', 'least_margin_')}_mv", 1e3 * margins[group][window].min())
 
-    conductances = most_gds(corner.folder / "im3_gds.txt")
+    conductances = most_gds(corner.folder / "im3_gds.txt", stop)
     for group, value in conductances.items():
         report(f"most_gds_{group}_us", value * 1e6)
     report("g_us", g * 1e6)
@@ -389,14 +393,14 @@ def bench_tran(corner):
     compiled_register()
     runs, states = {}, {}
     for name, phase in (("signal", 90), ("image", 270)):
-        params = {"code": code, "phase_i": phase, "write_edge": f"{WRITE_EDGE:g}"}
-        log = simulate(corner, f"tran_{name}", deck_text(corner, "tran", params), ["tran.txt"])
+        text = deck_text(corner, "tran", {"code": code, "phase_i": phase, "write_edge": f"{WRITE_EDGE:g}"})
+        log = simulate(corner, f"tran_{name}", text, ["tran.txt"])
         bad = [line for line in log.read_text().splitlines() if COSIM_FATAL.search(line)]
         if bad:
             raise MeasureError(f"tran_{name}: {bad[0].strip()} (see {log})")
         record = corner.folder / f"tran_{name}.txt"
         (corner.folder / "tran.txt").replace(record)
-        runs[name] = read_table(record, ["time", "out_i", "out_q", "supply"] + PINS)
+        runs[name] = read_table(record, ["time", "out_i", "out_q", "supply"] + PINS, stop=tran_stop(text))
         states[name] = register_state(runs[name], code)
     after_reset, held, settled = states["signal"]
     signal, image = runs["signal"], runs["image"]
@@ -414,10 +418,11 @@ def bench_noise(corner):
     """Output noise referred to one input pair, in mixed-mode current, with both pairs noisy."""
     code, _ = trim(corner)
     outputs = ["noise_gain_ii.txt", "noise_gain_qi.txt", "noise_out.txt"]
-    simulate(corner, "noise", deck_text(corner, "noise", {"code": code}), outputs)
-    own = read_table(corner.folder / outputs[0], ["frequency", "ii_re", "ii_im"])
-    other = read_table(corner.folder / outputs[1], ["frequency", "qi_re", "qi_im"])
-    noise = read_table(corner.folder / outputs[2], ["frequency", "onoise_spectrum"])
+    text = deck_text(corner, "noise", {"code": code})
+    simulate(corner, "noise", text, outputs)
+    own = read_table(corner.folder / outputs[0], ["frequency", "ii_re", "ii_im"], rows=sweep_rows(text))
+    other = read_table(corner.folder / outputs[1], ["frequency", "qi_re", "qi_im"], rows=sweep_rows(text))
+    noise = read_table(corner.folder / outputs[2], ["frequency", "onoise_spectrum"], rows=sweep_rows(text, "noise"))
     freq = own["frequency"]
     for table in (other, noise):
         if table["frequency"].shape != freq.shape or not np.allclose(table["frequency"], freq):
@@ -476,11 +481,14 @@ def bench_cmfb(corner):
     code, _ = trim(corner)
     (corner.folder / "broken_top.sp").write_text(broken_top())
     outputs = [f"cmfb_{kind}{number}.txt" for number in range(1, 7) for kind in "vi"]
-    simulate(corner, "cmfb", deck_text(corner, "cmfb", {"code": code}), outputs)
+    text = deck_text(corner, "cmfb", {"code": code})
+    simulate(corner, "cmfb", text, outputs)
+    rows = sweep_rows(text)
     margins = []
     for number, (instance, port) in enumerate(LOOPS, start=1):
-        voltage = read_table(corner.folder / f"cmfb_v{number}.txt", ["frequency", "a_re", "a_im", "b_re", "b_im"])
-        current = read_table(corner.folder / f"cmfb_i{number}.txt", ["frequency", "i_re", "i_im"])
+        voltage = read_table(corner.folder / f"cmfb_v{number}.txt", ["frequency", "a_re", "a_im", "b_re", "b_im"],
+                             rows=rows)
+        current = read_table(corner.folder / f"cmfb_i{number}.txt", ["frequency", "i_re", "i_im"], rows=rows)
         if not np.array_equal(voltage["frequency"], current["frequency"]):
             raise MeasureError("the two injection runs differ in frequency")
         loop = return_ratio(complex_column(voltage, "a_re", "a_im"), complex_column(voltage, "b_re", "b_im"),
@@ -567,11 +575,12 @@ def bench_nodes(corner):
     """
     code, _ = trim(corner)
     outputs = [f"nodes_{number}.txt" for number in range(1, 7)]
-    simulate(corner, "nodes", deck_text(corner, "nodes", {"code": code}), outputs)
+    text = deck_text(corner, "nodes", {"code": code})
+    simulate(corner, "nodes", text, outputs)
     columns = [f"v{name}_{part}" for name in NODES for part in ("re", "im")]
     impedance = None
     for column, output in enumerate(outputs):
-        table = read_table(corner.folder / output, ["frequency"] + columns)
+        table = read_table(corner.folder / output, ["frequency"] + columns, rows=sweep_rows(text))
         freq = table["frequency"]
         if impedance is None:
             impedance = np.zeros((len(freq), 6, 6), dtype=complex)

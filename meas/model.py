@@ -10,7 +10,7 @@ import numpy as np
 from meas import MeasureError
 from meas.bench import CODES, ROOT, SIMULATION_MINUTES, SPICEINIT, Corner, deck_text, report, same_state, simulate, trim
 from meas.response import irr_at, irr_min, peak, worst
-from meas.table import complex_column, read_table
+from meas.table import complex_column, read_table, sweep_rows
 
 NETLIST = ROOT / "model" / "bitimage_filter_model.sp"
 OSDI = [ROOT / "build" / "model" / f"{name}.osdi" for name in ("bif_gm", "bif_node", "bif_receiver")]
@@ -22,6 +22,7 @@ BLOCK_FIGURES = ([f"cell{k}_g_us" for k in range(1, 5)] + [f"mim{k}_ff" for k in
                  + ["receiver_gin_us", "receiver_cin_ff", "receiver_alpha"])
 MIM_SIZES = {1: "bif_pole1", 2: "bif_pole1", 3: "bif_pole1", 4: "bif_pole1", 5: "bif_pole2", 6: "bif_pole3"}
 SWEEP = "ac lin 701 0.5meg 4meg"  # the grid of the ac bench
+MISMATCH_SWEEP = "ac lin 101 1.5meg 2.5meg"  # the grid of each mismatch sample
 PINS = ("ip", "in", "qp", "qn")
 
 
@@ -128,7 +129,8 @@ def node_admittance(folder, frequency=F_NODE):
     columns = [f"v{name}_{part}" for name in NODES for part in ("re", "im")]
     impedance = np.zeros((6, 6), dtype=complex)
     for column in range(6):
-        table = read_table(Path(folder) / f"nodes_{column + 1}.txt", ["frequency"] + columns)
+        table = read_table(Path(folder) / f"nodes_{column + 1}.txt", ["frequency"] + columns,
+                           rows=sweep_rows((Path(folder) / "nodes.sp").read_text()))
         index = np.flatnonzero(np.isclose(table["frequency"], frequency, rtol=1e-6))
         if index.size != 1:
             raise MeasureError(f"nodes_{column + 1}.txt has no single point at {frequency:g} Hz")
@@ -280,7 +282,7 @@ def model_response(folder, values, name="model", osdi=OSDI):
     control.append(f"wrdata {name}_ac.txt {' '.join(columns)}")
     copies = {"signal": ((1e-6, 0.0), (1e-6, -90.0)), "image": ((1e-6, 180.0), (1e-6, -90.0))}
     run_model(folder, name, model_deck(values, copies, control, osdi), [f"{name}_ac.txt"], osdi)
-    table = read_table(Path(folder) / f"{name}_ac.txt", ["frequency"] + columns)
+    table = read_table(Path(folder) / f"{name}_ac.txt", ["frequency"] + columns, rows=sweep_rows(SWEEP))
     return table["frequency"], {f"{prefix}_{channel}": complex_column(table, f"{prefix}_{channel}_re",
                                                                       f"{prefix}_{channel}_im")
                                 for prefix in ("signal", "image") for channel in "iq"}
@@ -324,8 +326,8 @@ def agreement(model, transistors):
 def transistor_response(corner, code, reference):
     simulate(corner, "ac", deck_text(corner, "ac", {"code": code}), ["ac_signal.txt", "ac_image.txt"])
     names = ["frequency", "i_re", "i_im", "q_re", "q_im"]
-    signal = read_table(corner.folder / "ac_signal.txt", names)
-    image = read_table(corner.folder / "ac_image.txt", names)
+    signal = read_table(corner.folder / "ac_signal.txt", names, rows=sweep_rows((corner.folder / "ac.sp").read_text()))
+    image = read_table(corner.folder / "ac_image.txt", names, rows=sweep_rows((corner.folder / "ac.sp").read_text()))
     if not np.array_equal(signal["frequency"], image["frequency"]):
         raise MeasureError("signal and image sweeps differ in frequency")
     same_state(reference, signal)
@@ -515,7 +517,7 @@ def mismatch_control(values, sigma_g, sigma_c1, numbers, rng, copies):
                 sigma = sigma_c1 * np.sqrt(capacitance["c_mim1"] / capacitance[size])
                 value = capacitance[size] * (1 + sigma * rng.standard_normal())
                 control += [f"alter c.x{prefix}.{path} = {value:.10e}" for prefix in copies]
-        control += ["ac lin 101 1.5meg 2.5meg"] + lines
+        control += [MISMATCH_SWEEP] + lines
         control += [f"wrdata mc_{number:04d}.txt {' '.join(columns)}", "destroy all"]
     return control
 
@@ -524,7 +526,7 @@ def mismatch_response(folder, number):
     """Image rejection at 2 MHz and least over 1.5 to 2.5 MHz of one sample's table."""
     columns = [f"{prefix}_{channel}_{part}" for prefix in ("signal", "image") for channel in "iq"
                for part in ("re", "im")]
-    table = read_table(Path(folder) / f"mc_{number:04d}.txt", ["frequency"] + columns)
+    table = read_table(Path(folder) / f"mc_{number:04d}.txt", ["frequency"] + columns, rows=sweep_rows(MISMATCH_SWEEP))
     outputs = [complex_column(table, f"{name}_re", f"{name}_im")
                for name in ("signal_i", "image_i", "signal_q", "image_q")]
     return irr_at(table["frequency"], *outputs), irr_min(table["frequency"], *outputs)
@@ -544,7 +546,7 @@ def iq_error_response(folder, values, errors):
         names += more
     control.append(f"wrdata iq_error.txt {' '.join(names)}")
     run_model(folder, "iq_error", model_deck(values, copies, control), ["iq_error.txt"])
-    table = read_table(Path(folder) / "iq_error.txt", ["frequency"] + names)
+    table = read_table(Path(folder) / "iq_error.txt", ["frequency"] + names, rows=sweep_rows("\n".join(control)))
     found = []
     for number in range(len(errors)):
         outputs = [complex_column(table, f"{prefix}{number}_{channel}_re", f"{prefix}{number}_{channel}_im")

@@ -85,22 +85,25 @@ def test_deck_text_lets_signoff_set_the_mixer_current(tmp_path, monkeypatch):
 
 # OUTPUT CONDUCTANCE
 
+GDS_STOP = make_cases.gds_record()[0][-1]  # where the record's run stops
+
+
 def test_most_gds_takes_the_window_alone(cases):
-    conductances = most_gds(cases / "im3_gds.txt")
+    conductances = most_gds(cases / "im3_gds.txt", GDS_STOP)
     # every group reaches GDS_OUTSIDE just before the window
     assert conductances == pytest.approx(make_cases.GDS_PEAKS, rel=1e-9)
     assert list(conductances) == list(make_cases.GDS_GROUPS)
 
 
 def test_most_gds_over_the_whole_record_finds_the_earlier_peak(cases):
-    conductances = most_gds(cases / "im3_gds.txt", window=50e-6)
+    conductances = most_gds(cases / "im3_gds.txt", GDS_STOP, window=50e-6)
     assert conductances == pytest.approx({group: make_cases.GDS_OUTSIDE for group in make_cases.GDS_GROUPS})
 
 
 @pytest.mark.parametrize("name", ["im3_gds_truncated.txt", "im3_gds_short.txt", "short.txt", "missing.txt"])
 def test_most_gds_refuses_a_damaged_or_short_record(cases, name):
     with pytest.raises(MeasureError):
-        most_gds(cases / name)
+        most_gds(cases / name, GDS_STOP)
 
 
 @pytest.mark.parametrize("conductances", [{"src_n1": 1.3e-6, "load_n2": 2.9e-6},
@@ -110,7 +113,7 @@ def test_worst_over_g_takes_the_largest(conductances):
 
 
 def test_worst_over_g_of_the_record(cases):
-    assert worst_over_g(most_gds(cases / "im3_gds.txt"), 5.8e-6) == pytest.approx(0.5, rel=1e-9)
+    assert worst_over_g(most_gds(cases / "im3_gds.txt", GDS_STOP), 5.8e-6) == pytest.approx(0.5, rel=1e-9)
 
 
 @pytest.mark.parametrize("conductances, g", [({}, 5e-6), ({"src_n1": 1e-6}, 0.0),

@@ -24,7 +24,7 @@ def log_sweep(start, stop, per_decade):
 
 
 def test_two_pole_loop(cases):
-    table = read_table(cases / "loop_two_pole.txt")
+    table = read_table(cases / "loop_two_pole.txt", rows=121)
     unity, margin = phase_margin(table["frequency"], complex_column(table, "real(tloop)", "imag(tloop)"))
     expected_unity, expected_margin = two_pole_margin()
     assert margin == pytest.approx(expected_margin, abs=1.0)

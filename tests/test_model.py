@@ -126,6 +126,8 @@ def test_instances_name_every_cell_and_capacitor():
 
 
 def write_nodes(folder, admittance, frequencies=(1.5e6, 2e6, 2.5e6)):
+    """The nodes deck's six tables of an admittance, beside the deck as it was run."""
+    (folder / "nodes.sp").write_text((ROOT / "benches" / "nodes.sp").read_text())
     impedance = np.linalg.inv(admittance)
     header = "frequency " + " ".join(f"v{name}_re v{name}_im" for name in NODES)
     for column in range(6):
@@ -144,13 +146,17 @@ def test_node_admittance_returns_the_matrix(tmp_path):
     assert np.allclose(node_admittance(tmp_path), admittance, rtol=1e-9, atol=1e-15)
 
 
-def test_node_admittance_refuses_a_short_or_missing_table(tmp_path):
+def test_node_admittance_refuses_a_short_or_missing_table_or_deck(tmp_path):
     write_nodes(tmp_path, np.eye(6) * (1e-6 + 2e-5j), frequencies=(1.5e6, 2.5e6))
-    with pytest.raises(MeasureError):
+    with pytest.raises(MeasureError, match="2 data rows, the sweep has 3"):
         node_admittance(tmp_path)
     write_nodes(tmp_path, np.eye(6) * (1e-6 + 2e-5j))
     (tmp_path / "nodes_4.txt").unlink()
     with pytest.raises(MeasureError):
+        node_admittance(tmp_path)
+    write_nodes(tmp_path, np.eye(6) * (1e-6 + 2e-5j))
+    (tmp_path / "nodes.sp").unlink()
+    with pytest.raises(FileNotFoundError):
         node_admittance(tmp_path)
 
 

@@ -24,7 +24,7 @@ def ideal_irr_db(f):
 
 
 def load_ac(path):
-    table = read_table(path)
+    table = read_table(path, rows=401)
     return (table["frequency"],
             complex_column(table, "real(out_i)", "imag(out_i)"),
             complex_column(table, "real(out_q)", "imag(out_q)"))
@@ -187,7 +187,7 @@ def test_irr_refuses_a_zero_or_nan_output(reference):
 
 @pytest.fixture
 def peaks(cases):
-    return read_table(cases / "peaks.txt")
+    return read_table(cases / "peaks.txt", rows=201)
 
 
 @pytest.mark.parametrize("column, expected", [("tilt_up", 2.04e6), ("tilt_down", 1.96e6),
@@ -258,7 +258,7 @@ def test_peak_refuses_bad_input():
 
 @pytest.fixture
 def flat_tops(cases):
-    return read_table(cases / "flat_tops.txt", ["frequency"] + list(make_cases.FLAT_TOPS))
+    return read_table(cases / "flat_tops.txt", ["frequency"] + list(make_cases.FLAT_TOPS), rows=401)
 
 
 def highest(shape):

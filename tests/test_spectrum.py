@@ -8,7 +8,8 @@ from meas.table import read_table
 
 
 def record(cases, name):
-    table = read_table(cases / name, required=["time", "out_i", "out_q"])
+    stop = make_cases.RUN_STOP if name.startswith("tran_") else make_cases.TWO_TONE_STOP
+    table = read_table(cases / name, required=["time", "out_i", "out_q"], stop=stop)
     return table["time"], table["out_i"], table["out_q"]
 
 

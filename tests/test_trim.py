@@ -10,11 +10,12 @@ from meas.response import peak, pick_code
 # A 16-code trim sweep at ss, 1.98 V, -40 C, res and cap high, whose flat tops stopped the trim (see the note
 # in its folder)
 RUN = "flat_top_trim"
+ROWS = 401  # the trim deck's ac lin 401 1meg 3meg
 
 
 @pytest.fixture
 def sweeps(cases):
-    return trim_sweeps(cases / RUN)
+    return trim_sweeps(cases / RUN, ROWS)
 
 
 def highest_sample(sweep):
@@ -52,7 +53,7 @@ def test_flat_top_run_with_a_missing_code_fails(cases, tmp_path):
         if path.name != "trim_9.txt":
             shutil.copy(path, tmp_path)
     with pytest.raises(MeasureError, match="trim_9.txt"):
-        trim_sweeps(tmp_path)
+        trim_sweeps(tmp_path, ROWS)
 
 
 def test_flat_top_run_with_a_garbled_line_fails(cases, tmp_path):
@@ -62,4 +63,13 @@ def test_flat_top_run_with_a_garbled_line_fails(cases, tmp_path):
     lines[195] = lines[195].replace("e", "#", 1)
     (tmp_path / "trim_9.txt").write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasureError, match="not a number"):
-        trim_sweeps(tmp_path)
+        trim_sweeps(tmp_path, ROWS)
+
+
+def test_flat_top_run_cut_between_two_lines_fails(cases, tmp_path):
+    for path in (cases / RUN).glob("trim_*.txt"):
+        shutil.copy(path, tmp_path)
+    lines = (tmp_path / "trim_9.txt").read_text().splitlines()
+    (tmp_path / "trim_9.txt").write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(MeasureError, match="trim_9.txt: 400 data rows"):
+        trim_sweeps(tmp_path, ROWS)

@@ -16,6 +16,8 @@ IMAGE_INPUT = (-1, -1j)       # I inverted
 
 # TRANSIENT RECORDS
 F1, F2 = 1.95e6, 2.05e6
+TWO_TONE_STOP = 21e-6         # where the two-tone records end, as a run ends at its tran line's stop
+RUN_STOP = 12e-6              # where the signal and image runs end
 IM3_DBC = -40.0
 STEP_RANGE = (5e-9, 11e-9)    # nonuniform like the simulator's, under the 11.6 ns accepted at 2.15 MHz
 
@@ -84,7 +86,7 @@ def nonuniform_time(stop, seed):
 
 def two_tone_record(level, seed=1):
     """Quadrature two-tone output with a compressive cubic, IM3 exactly IM3_DBC at level volts per tone."""
-    time = nonuniform_time(21e-6, seed)
+    time = nonuniform_time(TWO_TONE_STOP, seed)
     ratio = 10 ** (IM3_DBC / 20)
     cubic = -ratio / (0.75 + 2.25 * ratio)           # x + cubic x^3, with x of unit tones
     gain = level / (1 + 2.25 * cubic)
@@ -113,7 +115,7 @@ def gds_record(step=120e-9, window=20e-6):
 
 def image_run_record(rejection_i_db, rejection_q_db, seed, level=0.1, f=2e6, image=False):
     """Output of a 2 MHz run at the I and Q outputs, after a supply ramp settles."""
-    time = nonuniform_time(12e-6, seed)
+    time = nonuniform_time(RUN_STOP, seed)
     columns = []
     for phase, rejection in ((0.0, rejection_i_db), (-np.pi / 2, rejection_q_db)):
         amplitude = level * 10 ** (-rejection / 20) if image else level
@@ -173,6 +175,7 @@ def write_all(folder=HERE):
     lines = table_lines(names, [freq[:12]] + complex_columns(*leapfrog(freq[:12], SIGNAL_INPUT)))
     write_lines(folder / "short.txt", lines)
     write_lines(folder / "short_truncated.txt", lines[:-1] + [lines[-1][:40]], end="")
+    write_lines(folder / "short_cut.txt", lines[:-1])  # cut between two lines: every row whole, the last missing
     write_lines(folder / "short_garbled.txt", lines[:6] + [replace_field(lines[6], 1, "-1.1755520#e+04")] + lines[7:])
     write_lines(folder / "short_nan.txt", lines[:4] + [replace_field(lines[4], 1, "nan")] + lines[5:])
     write_lines(folder / "short_missing_column.txt", [" ".join(line.split()[:-1]) for line in lines])
@@ -218,10 +221,14 @@ def write_all(folder=HERE):
     short = time >= 35e-6
     write_table(folder / "im3_gds_short.txt", names, [time[short]] + [column[short] for column in columns])
 
-    # Signal and image runs, each on its own time grid
+    # Signal and image runs, each on its own time grid, and the signal run cut between two lines, so that
+    # its time stops one step short of RUN_STOP
     for name, image, seed in (("tran_signal", False, 2), ("tran_image", True, 3)):
         time, columns = image_run_record(52.0, 47.0, seed, image=image)
-        write_table(folder / f"{name}.txt", ["time", "out_i", "out_q"], [time] + columns)
+        lines = table_lines(["time", "out_i", "out_q"], [time] + columns)
+        write_lines(folder / f"{name}.txt", lines)
+        if not image:
+            write_lines(folder / "tran_signal_cut.txt", lines[:-1])
 
     # Loop with two poles
     freq = 1e3 * 10 ** (np.arange(121) / 20)
