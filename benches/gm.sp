@@ -3,6 +3,7 @@ bitimage-filter unit cell characterisation
 .param tone=0.1
 
 .include $ROOT/benches/trim_code.sp
+.include $ROOT/benches/well_load.sp
 
 * SUPPLY
 vsupply vdd 0 {vdd}
@@ -21,6 +22,10 @@ xreference_cmfb refp refn vcm vcmfb vbp vnw vdd vss bif_cmfb
 cref_p refp 0 1p
 cref_n refn 0 1p
 cref_gates vcmfb 0 20p
+
+* WELL LOAD
+* The filter's other cells, which set vnw with their junction current as in the filter
+xwell cmc vbp vnw vdd vss bif_well_load cells=42 damps=8 amplifiers=5
 
 * CELL UNDER TEST
 xdut inp inn outp outn vbp vnw vcmfb vddc vss bif_gm
@@ -88,6 +93,12 @@ alter von acphase = 180
 ac lin 1 1k 1k
 let gout = -real(i(vop)-i(von))/2*1e9
 echo "gout_ns = $&gout"
+ac lin 1 2meg 2meg
+let yout = -(i(vop)-i(von))/2
+let gout = real(yout)*1e9
+echo "gout_2m_ns = $&gout"
+let cout = imag(yout)/(2*pi*2e6)*1e15
+echo "cout_ff = $&cout"
 alter vop acmag = 0
 alter von acmag = 0
 alter vdiff acmag = 1

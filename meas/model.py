@@ -9,20 +9,28 @@ import numpy as np
 
 from meas import MeasureError
 from meas.bench import CODES, ROOT, SIMULATION_MINUTES, SPICEINIT, Corner, deck_text, report, same_state, simulate, trim
+from meas.netlist import subckt_lines
 from meas.response import irr_at, irr_min, peak, worst
-from meas.table import complex_column, read_table, sweep_rows
+from meas.table import complex_column, read_table, spice_number, sweep_rows
 
 NETLIST = ROOT / "model" / "bitimage_filter_model.sp"
-OSDI = [ROOT / "build" / "model" / f"{name}.osdi" for name in ("bif_gm", "bif_node", "bif_receiver")]
+OSDI = [ROOT / "build" / "model" / f"{name}.osdi" for name in ("bif_gm", "bif_cmfb", "bif_receiver")]
 NODES = ["1i", "2i", "3i", "1q", "2q", "3q"]  # the order of the nodes bench
 F_NODE = 2e6
 PHASES = {"phase_1m5_deg": 1.5e6, "phase_2m_deg": 2e6, "phase_2m5_deg": 2.5e6}
-GM_FIGURES = ["g_us", "gout_ns", "cin_ff"] + list(PHASES)
-BLOCK_FIGURES = ([f"cell{k}_g_us" for k in range(1, 5)] + [f"mim{k}_ff" for k in range(1, 7)]
-                 + ["receiver_gin_us", "receiver_cin_ff", "receiver_alpha"])
-MIM_SIZES = {1: "bif_pole1", 2: "bif_pole1", 3: "bif_pole1", 4: "bif_pole1", 5: "bif_pole2", 6: "bif_pole3"}
+GM_FIGURES = ["g_us", "gout_2m_ns", "cout_ff", "cin_ff"] + list(PHASES)
+DAMP_FIGURES = ["damp_g_us", "damp_gout_ns", "damp_cout_ff", "damp_cin_ff"] + [f"damp_{name}" for name in PHASES]
+BLOCK_FIGURES = ([f"cell{k}_g_us" for k in range(1, 5)] + [f"mim{k}_ff" for k in range(1, 8)] + DAMP_FIGURES
+                 + ["cmfb_gin_ns", "cmfb_cin_ff", "receiver_gin_us", "receiver_cin_ff", "receiver_alpha",
+                    "receiver_gout_ns", "receiver_cout_ff"])
+# capacitor of the blocks deck, a section that holds its size, the instances there
+MIM_SIZES = [(number, "bif_pole1", r"xcap_[iq]1[ab]") for number in range(1, 5)] + [
+    (5, "bif_pole2", r"xcap_[iq]2[ab]"), (6, "bif_pole3", r"xcap_[iq]3[ab]"),
+    (7, "bif_pole1", r"xcm_[iq][pn]"), (7, "bif_pole2", r"xcm_[iq][pn]")]
+SECTIONS = ("bif_pole1", "bif_pole2", "bif_pole3")
 SWEEP = "ac lin 701 0.5meg 4meg"  # the grid of the ac bench
 MISMATCH_SWEEP = "ac lin 101 1.5meg 2.5meg"  # the grid of each mismatch sample
+BAND = (1.5e6, 2.5e6)
 PINS = ("ip", "in", "qp", "qn")
 
 
@@ -49,7 +57,7 @@ def figures(text, names):
     return found
 
 
-# UNIT CELL
+# CELLS
 
 def phase_times(phases):
     """Zero and pole time constants (s) of g from its phase in degrees at given frequencies.
@@ -64,13 +72,20 @@ def phase_times(phases):
     return (tau, 0.0) if tau >= 0 else (0.0, -tau)
 
 
-def cell_parameters(values):
-    """Model parameters of the unit cell from the figures of the gm deck."""
-    if values["g_us"] <= 0:
-        raise MeasureError(f"g of {values['g_us']} uS is not positive")
-    tz, tp = phase_times({frequency: values[name] for name, frequency in PHASES.items()})
-    return {"g": values["g_us"] * 1e-6, "gout": values["gout_ns"] * 1e-9, "cin": values["cin_ff"] * 1e-15,
-            "tz": tz, "tp": tp}
+def cell_parameters(values, prefix=""):
+    """Model parameters of a cell from the figures of its deck: the unit cell's from the gm deck, the
+    tenth-scale cell's (prefix damp_) from the blocks deck. Output figures are taken at 2 MHz."""
+    g = values[f"{prefix}g_us"]
+    if g <= 0:
+        raise MeasureError(f"{prefix}g of {g} uS is not positive")
+    gout = values[f"{prefix}gout_2m_ns" if f"{prefix}gout_2m_ns" in values else f"{prefix}gout_ns"]
+    tz, tp = phase_times({frequency: values[f"{prefix}{name}"] for name, frequency in PHASES.items()})
+    cell = {"g": g * 1e-6, "gout": gout * 1e-9, "cout": values[f"{prefix}cout_ff"] * 1e-15,
+            "cin": values[f"{prefix}cin_ff"] * 1e-15, "tz": tz, "tp": tp}
+    negative = [name for name in ("gout", "cout", "cin") if cell[name] < 0]
+    if negative:
+        raise MeasureError(f"{prefix or 'unit '}cell: {', '.join(negative)} below zero")
+    return cell
 
 
 # LADDER
@@ -83,67 +98,79 @@ def _side(plus, minus):
     return NODES.index(found[0].group(1) + found[0].group(2)), 1 if found[0].group(3) == "p" else -1
 
 
-def _is_net(name):
-    return re.fullmatch(r"n[123][iq][pn]", name.lower()) is not None
+def _net(name):
+    """Node index of one side's net (n2in is node 2i), or None for any other net."""
+    found = re.fullmatch(r"n([123])([iq])[pn]", name.lower())
+    return NODES.index(found.group(1) + found.group(2)) if found else None
 
 
-def ladder(text, cell="bif_gm_unit", prefix="n"):
-    """The unit cells and the capacitors across nodes of a netlist.
+def ladder(text, prefix="n", suffix="_unit"):
+    """What a netlist places on the filter's nodes, as lists by kind: the model's (instances n..., blocks
+    bif_gm_unit and the like) or a section's of ip/ (prefix x, no suffix).
 
-    Returns cells as (input node, sign, output node), where the sign is -1 for crossed wires, and
-    capacitors across a node as (node, value). Nets must be named as in ip/ (n1ip, ..., n3qn).
+    cells: (block, input node, sign, output node), the sign -1 for crossed wires. amplifiers: node.
+    receivers: the node that a receiver feeds. across: (node, parameter) for a capacitor between a node's two
+    sides, sides: (node, parameter) for one from a side to ground, both only where the value is a parameter
+    in braces. Nets must be named as in ip/ (n1ip, ..., n3qn).
     """
-    cells, capacitors = [], []
+    found = {"cells": [], "amplifiers": [], "receivers": [], "across": [], "sides": []}
     for line in text.splitlines():
         tokens = line.split()
         if not tokens or tokens[0][0] in "*.+":
             continue
-        name = tokens[0].lower()
-        if name.startswith(prefix) and cell in (token.lower() for token in tokens):
+        name, block = tokens[0].lower(), tokens[-1].lower()
+        if name.startswith(prefix) and block in (f"bif_gm{suffix}", f"bif_damp{suffix}"):
             in_node, in_sign = _side(*tokens[1:3])
             out_node, out_sign = _side(*tokens[3:5])
-            cells.append((in_node, in_sign * out_sign, out_node))
-        elif name.startswith("c") and len(tokens) >= 4 and all(_is_net(net) for net in tokens[1:3]):
-            node, _ = _side(*tokens[1:3])
-            capacitors.append((node, tokens[3].strip("{}")))
-    return cells, capacitors
+            found["cells"].append((block.removesuffix(suffix), in_node, in_sign * out_sign, out_node))
+        elif name.startswith(prefix) and block == f"bif_cmfb{suffix}":
+            found["amplifiers"].append(_side(*tokens[1:3])[0])
+        elif name.startswith(prefix) and block == f"bif_receiver{suffix}":
+            found["receivers"].append(_side(*tokens[3:5])[0])
+        elif name.startswith("c") and len(tokens) >= 4 and tokens[3].startswith("{"):
+            value = tokens[3].strip("{}")
+            nets = [_net(net) for net in tokens[1:3]]
+            if None not in nets:
+                found["across"].append((_side(*tokens[1:3])[0], value))
+            elif nets[0] is not None and tokens[2] == "0":
+                found["sides"].append((nets[0], value))
+            else:
+                raise MeasureError(f"{tokens[0]} is neither across a node nor from one side to ground")
+    return found
 
 
-def model_admittance(cells, capacitors, cell, capacitance, omega):
-    """6 x 6 mixed-mode admittance of the model's cells and MIM capacitors, nodes ordered as NODES."""
-    shift = (1 + 1j * omega * cell["tz"]) / (1 + 1j * omega * cell["tp"])
+def model_admittance(elements, values, omega):
+    """6 x 6 mixed-mode admittance of everything that the model places on its nodes, ordered as NODES.
+
+    The receivers' inputs are left out, so the matrix is that of the ladder as the nodes bench drives it.
+    """
+    models = {"bif_gm": values["cell"], "bif_damp": values["damp"]}
     admittance = np.zeros((6, 6), dtype=complex)
-    for in_node, sign, out_node in cells:
+    for model, in_node, sign, out_node in elements["cells"]:
+        cell = models[model]
+        shift = (1 + 1j * omega * cell["tz"]) / (1 + 1j * omega * cell["tp"])
         admittance[out_node, in_node] += sign * cell["g"] * shift
-        admittance[out_node, out_node] += cell["gout"]
+        admittance[out_node, out_node] += cell["gout"] + 1j * omega * cell["cout"]
         admittance[in_node, in_node] += 1j * omega * cell["cin"]
-    for node, name in capacitors:
-        if name not in capacitance:
-            raise MeasureError(f"no value for capacitor {name}")
-        admittance[node, node] += 1j * omega * capacitance[name]
+    for node in elements["amplifiers"]:
+        admittance[node, node] += values["cmfb"]["gin"] + 1j * omega * values["cmfb"]["cin"]
+    for node in elements["receivers"]:
+        # each output is a pin's own admittance to ground, which is half of it in mixed mode
+        admittance[node, node] += 0.5 * (values["receiver"]["gout"] + 1j * omega * values["receiver"]["cout"])
+    capacitance = {**values["capacitance"], **values["wires"]}
+    for kind, share in (("across", 1.0), ("sides", 0.25)):
+        for node, name in elements[kind]:
+            if name not in capacitance:
+                raise MeasureError(f"no value for capacitor {name}")
+            admittance[node, node] += share * 1j * omega * capacitance[name]
     return admittance
 
 
-def node_admittance(folder, frequency=F_NODE):
-    """The filter's 6 x 6 admittance at one frequency, from the nodes deck's tables."""
-    columns = [f"v{name}_{part}" for name in NODES for part in ("re", "im")]
-    impedance = np.zeros((6, 6), dtype=complex)
-    for column in range(6):
-        table = read_table(Path(folder) / f"nodes_{column + 1}.txt", ["frequency"] + columns,
-                           rows=sweep_rows((Path(folder) / "nodes.sp").read_text()))
-        index = np.flatnonzero(np.isclose(table["frequency"], frequency, rtol=1e-6))
-        if index.size != 1:
-            raise MeasureError(f"nodes_{column + 1}.txt has no single point at {frequency:g} Hz")
-        for row, name in enumerate(NODES):
-            # 0.5 A into each side is 0.5 A of mixed-mode current
-            impedance[row, column] = (table[f"v{name}_re"][index[0]] + 1j * table[f"v{name}_im"][index[0]]) / 0.5
-    return np.linalg.inv(impedance)
-
-
-def residuals(measured, modelled, omega):
-    """Each node's capacitance and conductance that the model's cells and capacitors leave out."""
-    rest = np.diag(measured) - np.diag(modelled)
-    return {name: (float(rest[k].imag / omega), float(rest[k].real)) for k, name in enumerate(NODES)}
+def node_totals(values, omega=2 * np.pi * F_NODE):
+    """Each node's capacitance (F) and conductance (S) in the model at 2 MHz, the diagonal of its matrix."""
+    admittance = model_admittance(ladder(NETLIST.read_text()), values, omega)
+    return {name: (float(admittance[k, k].imag / omega), float(admittance[k, k].real))
+            for k, name in enumerate(NODES)}
 
 
 # MIM CAPACITORS
@@ -162,64 +189,118 @@ def mim_sizes(text, pattern):
 
 
 def check_mim_sizes():
-    """The blocks deck must hold the sizes of the integrating capacitors of the pole sections."""
+    """The blocks deck must hold the sizes of the integrating and ballast capacitors of the sections."""
     deck = mim_sizes((ROOT / "benches" / "model_blocks.sp").read_text(), r"xmim\d")
-    for number, pole in MIM_SIZES.items():
-        sizes = set(mim_sizes((ROOT / "ip" / f"{pole}.sp").read_text(), r"xcap_[iq]\d[ab]").values())
+    for number, section, pattern in MIM_SIZES:
+        sizes = set(mim_sizes((ROOT / "ip" / f"{section}.sp").read_text(), pattern).values())
         if len(sizes) != 1:
-            raise MeasureError(f"{pole} has integrating capacitors of {len(sizes)} sizes")
+            raise MeasureError(f"{section} has {len(sizes)} sizes of {pattern}")
         if deck.get(f"xmim{number}") != sizes.pop():
-            raise MeasureError(f"xmim{number} of benches/model_blocks.sp differs from the capacitors of {pole}")
+            raise MeasureError(f"xmim{number} of benches/model_blocks.sp differs from {pattern} of {section}")
+
+
+# WIRES
+
+def wire_loads(bodies):
+    """Wire capacitance on the filter's nodes from the capacitor lines of the sections' netlists.
+
+    Returns c_wire_n1ip and the like (one side to anything but its own node's other side, which the
+    differential signal finds at ground) and c_wire_n1i and the like (across the node), in F. A section
+    drawn and extracted gives its extracted wiring, one still a schematic its own estimate.
+    """
+    wires = {}
+    for node in NODES:
+        wires[f"c_wire_n{node}"] = 0.0
+        for side in "pn":
+            wires[f"c_wire_n{node}{side}"] = 0.0
+    for body in bodies:
+        for line in body:
+            tokens = line.split()
+            if not tokens[0].lower().startswith("c") or len(tokens) < 4:
+                continue
+            nets = [net.lower() for net in tokens[1:3]]
+            if all(_net(net) is None for net in nets):
+                continue
+            try:
+                value = spice_number(tokens[3].split("=")[-1])
+            except MeasureError as error:
+                raise MeasureError(f"{tokens[0]}: {error}") from error
+            if not value >= 0:
+                raise MeasureError(f"{tokens[0]} is negative")
+            if None not in [_net(net) for net in nets] and nets[0][:3] == nets[1][:3] and nets[0] != nets[1]:
+                wires[f"c_wire_{nets[0][:3]}"] += value
+                continue
+            for net in nets:
+                if _net(net) is not None:
+                    wires[f"c_wire_{net}"] += value
+    return wires
+
+
+def section_bodies(netlist):
+    """The element lines of the pole sections as the run simulates them: from the corner's netlist where it
+    defines them (the drawn core, extracted), else from ip/."""
+    bodies = []
+    for section in SECTIONS:
+        lines = subckt_lines(Path(netlist), section)
+        if lines is None:
+            lines = subckt_lines(ROOT / "ip" / f"{section}.sp", section)
+        if lines is None:
+            raise MeasureError(f"no netlist defines {section}")
+        bodies.append([line for line in lines if not line.lstrip().startswith("*")])
+    return bodies
 
 
 # FIXTURE
 
-def source_network():
-    """The fixture's source resistor and capacitor on each input pin, as written there."""
+def fixture_network():
+    """The fixture's source resistor and capacitor on each input pin and load on each output, as written."""
     text = (ROOT / "benches" / "fixture.sp").read_text()
     network = {}
-    for kind in ("r", "c"):
+    for kind, prefix, pins in (("r", "rsource", "i"), ("c", "csource", "i"), ("load", "cload", "o")):
         for pin in PINS:
-            found = re.findall(rf"^{kind}source_{pin}\s+i{pin}\s+\S+\s+(\S+)", text, re.MULTILINE)
+            found = re.findall(rf"^{prefix}_{pin}\s+{pins}{pin}\s+\S+\s+(\S+)", text, re.MULTILINE)
             if len(found) != 1:
-                raise MeasureError(f"benches/fixture.sp has no single {kind}source_{pin}")
+                raise MeasureError(f"benches/fixture.sp has no single {prefix}_{pin}")
             network[f"{kind}_{pin}"] = found[0]
     return network
 
 
 # MODEL DECK
 
-def parameters(cell, blocks, measured):
-    """Every value that the model deck takes, from the gm, blocks and nodes runs."""
-    capacitance = {"c_mim1": float(np.mean([blocks[f"mim{k}_ff"] for k in range(1, 5)])) * 1e-15,
-                   "c_mim2": blocks["mim5_ff"] * 1e-15, "c_mim3": blocks["mim6_ff"] * 1e-15}
-    cells, capacitors = ladder(NETLIST.read_text())
-    omega = 2 * np.pi * F_NODE
-    modelled = model_admittance(cells, capacitors, cell, capacitance, omega)
-    values = {"cell": cell, "capacitance": capacitance,
+def parameters(cell, blocks, wires):
+    """Every value that the model deck takes, from the gm and blocks decks and the sections' wiring."""
+    damp = cell_parameters(blocks, "damp_")
+    values = {"cell": cell, "damp": damp,
+              "cmfb": {"gin": blocks["cmfb_gin_ns"] * 1e-9, "cin": blocks["cmfb_cin_ff"] * 1e-15},
+              # each output pin's own admittance is twice the mixed-mode figure
               "receiver": {"gin": blocks["receiver_gin_us"] * 1e-6, "cin": blocks["receiver_cin_ff"] * 1e-15,
-                           "alpha": blocks["receiver_alpha"]},
-              "node": {name: {"c": c, "g": g} for name, (c, g) in residuals(measured, modelled, omega).items()}}
-    off = ~np.eye(6, dtype=bool)
-    values["coupling_error_over_g"] = float(np.max(np.abs(measured - modelled)[off]) / cell["g"])
+                           "alpha": blocks["receiver_alpha"], "gout": 2 * blocks["receiver_gout_ns"] * 1e-9,
+                           "cout": 2 * blocks["receiver_cout_ff"] * 1e-15},
+              "capacitance": {"c_mim1": float(np.mean([blocks[f"mim{k}_ff"] for k in range(1, 5)])) * 1e-15,
+                              "c_mim2": blocks["mim5_ff"] * 1e-15, "c_mim3": blocks["mim6_ff"] * 1e-15,
+                              "c_ballast": blocks["mim7_ff"] * 1e-15},
+              "wires": wires}
+    negative = [f"{block} {name}" for block in ("cmfb", "receiver") for name, value in values[block].items()
+                if value < 0]
+    negative += [name for name, value in values["capacitance"].items() if value <= 0]
+    if negative:
+        raise MeasureError(f"{', '.join(negative)} below zero, which the model cannot take")
     return values
 
 
 def model_deck(values, copies, control, osdi=OSDI, title="bitimage-filter Verilog-A model"):
     """A deck of the model filter. copies maps a prefix to the (magnitude, degrees) of the I and Q
-    input currents; each copy gets the fixture's source network on its pins."""
-    cell, receiver = values["cell"], values["receiver"]
-    network = source_network()
-    lines = [title, f".include {NETLIST}",
-             f".model bif_gm_unit bif_gm_va g={cell['g']:.8e} gout={cell['gout']:.8e} cin={cell['cin']:.8e} "
-             f"tz={cell['tz']:.8e} tp={cell['tp']:.8e}",
-             ".model bif_node_unit bif_node_va",
-             f".model bif_receiver_unit bif_receiver_va gin={receiver['gin']:.8e} cin={receiver['cin']:.8e} "
-             f"alpha={receiver['alpha']:.8e}",
-             f".param g_cm={cell['g']:.8e}"]
-    lines += [f".param {name}={value:.8e}" for name, value in values["capacitance"].items()]
-    for name, node in values["node"].items():
-        lines.append(f".param c_node_{name}={node['c']:.8e} g_node_{name}={node['g']:.8e}")
+    input currents; each copy gets the fixture's source network on its pins and its loads on its outputs."""
+    cell, damp, cmfb, receiver = values["cell"], values["damp"], values["cmfb"], values["receiver"]
+    network = fixture_network()
+    lines = [title, f".include {NETLIST}"]
+    for name, block in (("bif_gm_unit", cell), ("bif_damp_unit", damp)):
+        lines.append(f".model {name} bif_gm_va " + " ".join(f"{key}={block[key]:.8e}"
+                                                           for key in ("g", "gout", "cout", "cin", "tz", "tp")))
+    lines += [f".model bif_cmfb_unit bif_cmfb_va gin={cmfb['gin']:.8e} cin={cmfb['cin']:.8e} gcm={cell['g']:.8e}",
+              ".model bif_receiver_unit bif_receiver_va " + " ".join(
+                  f"{key}={receiver[key]:.8e}" for key in ("gin", "cin", "alpha", "gout", "cout"))]
+    lines += [f".param {name}={value:.8e}" for name, value in {**values["capacitance"], **values["wires"]}.items()]
     for prefix, (drive_i, drive_q) in copies.items():
         pins = [f"{prefix}_i{pin}" for pin in PINS]
         outputs = [f"{prefix}_o{pin}" for pin in PINS]
@@ -229,6 +310,8 @@ def model_deck(values, copies, control, osdi=OSDI, title="bitimage-filter Verilo
             lines += [f"i{prefix}_{pin} 0 {node} dc 0 ac {magnitude:.8e} {degrees:.6f}",
                       f"r{prefix}_{pin} {node} 0 {network['r_' + pin]}",
                       f"c{prefix}_{pin} {node} 0 {network['c_' + pin]}"]
+        for pin, node in zip(PINS, outputs):
+            lines.append(f"cload{prefix}_{pin} {node} 0 {network['load_' + pin]}")
     lines += ["", ".control"] + [f"pre_osdi {path}" for path in osdi]
     lines += ["set wr_vecnames", "set wr_singlescale"] + control + [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -262,7 +345,8 @@ def run_model(folder, name, text, outputs, osdi=OSDI):
         raise MeasureError(f"{name}: ngspice ran over {SIMULATION_MINUTES} minutes")
     log.write_text(result.stdout + result.stderr)
     bad = [line for line in (result.stdout + result.stderr).splitlines()
-           if re.search(r"(^|\s)(error|fatal)\b|singular matrix|could not find|unknown|unable to", line, re.I)]
+           if re.search(r"(^|\s)(error|fatal)\b|singular matrix|could not find|unknown|unable to|out of range|"
+                        r"out of bounds", line, re.I)]
     if result.returncode != 0 or bad:
         raise MeasureError(f"{name}: {bad[0].strip() if bad else 'exit code ' + str(result.returncode)} (see {log})")
     for output in outputs:
@@ -301,10 +385,33 @@ def response_figures(freq, outputs):
     return found
 
 
-def agreement(model, transistors):
-    """fc_err_pct and gain_err_db: the model against the transistors, the worse of the I and Q outputs.
+def band_gain_error(freq, model, transistors, band=BAND):
+    """Largest difference (dB) of the signal gain over the band, the worse of the I and Q outputs.
 
-    Each argument maps fc_i, fc_q (Hz) and peak_i, peak_q (dB) to values.
+    Each response maps signal_i and signal_q to complex values on freq, which both sweeps share.
+    """
+    freq = np.asarray(freq, dtype=float)
+    inside = (freq >= band[0] * (1 - 1e-9)) & (freq <= band[1] * (1 + 1e-9))
+    if np.count_nonzero(inside) < 3 or freq[inside][0] > band[0] * (1 + 1e-3) or freq[inside][-1] < band[1] * (1 - 1e-3):
+        raise MeasureError(f"the sweep does not cover {band[0] / 1e6:g} to {band[1] / 1e6:g} MHz")
+    missing = [f"signal_{channel}" for channel in "iq" for found in (model, transistors)
+               if f"signal_{channel}" not in found]
+    if missing:
+        raise MeasureError(f"no {', '.join(sorted(set(missing)))} to compare")
+    errors = []
+    for channel in "iq":
+        ours, theirs = (np.abs(np.asarray(found[f"signal_{channel}"])[inside]) for found in (model, transistors))
+        if ours.shape != theirs.shape or not np.all(ours > 0) or not np.all(theirs > 0):
+            raise MeasureError("the band responses differ in length or hold a zero")
+        errors.append(float(np.max(np.abs(20 * np.log10(ours / theirs)))))
+    if not np.all(np.isfinite(errors)):
+        raise MeasureError("a band gain error is not finite")
+    return max(errors)
+
+
+def agreement(model, transistors):
+    """fc_err_pct and the peak gain error (dB): the model against the transistors, the worse of the I and Q
+    outputs. Each argument maps fc_i, fc_q (Hz) and peak_i, peak_q (dB) to values.
     """
     for found in (model, transistors):
         missing = [key for key in ("fc_i", "fc_q", "peak_i", "peak_q") if key not in found]
@@ -337,7 +444,8 @@ def transistor_response(corner, code, reference):
 
 
 def block_values(corner, code):
-    """Figures of the gm, blocks and nodes decks at one code, in the corner's folder."""
+    """Model parameters from the gm and blocks decks at one code, run in the corner's folder, and the wiring
+    of the sections that the run simulates."""
     check_mim_sizes()
     log = simulate(corner, "gm", deck_text(corner, "gm", {"code": code}), [])
     cell = cell_parameters(figures(log.read_text(), GM_FIGURES))
@@ -346,33 +454,36 @@ def block_values(corner, code):
         raise MeasureError("benches/fixture.sp has no single .param imix")
     log = simulate(corner, "model_blocks", deck_text(corner, "model_blocks", {"code": code, "imix": imix[0]}), [])
     blocks = figures(log.read_text(), BLOCK_FIGURES)
-    outputs = [f"nodes_{number}.txt" for number in range(1, 7)]
-    simulate(corner, "nodes", deck_text(corner, "nodes", {"code": code}), outputs)
-    return parameters(cell, blocks, node_admittance(corner.folder))
+    return parameters(cell, blocks, wire_loads(section_bodies(corner.netlist)))
 
 
 def report_parameters(values):
-    cell = values["cell"]
-    report("g_us", cell["g"] * 1e6)
-    report("gout_ns", cell["gout"] * 1e9)
-    report("cin_ff", cell["cin"] * 1e15)
-    report("tz_ps", cell["tz"] * 1e12)
-    report("tp_ps", cell["tp"] * 1e12)
+    g = values["cell"]["g"]
+    for prefix, cell in (("", values["cell"]), ("damp_", values["damp"])):
+        report(f"{prefix}g_us", cell["g"] * 1e6)
+        report(f"{prefix}gout_ns", cell["gout"] * 1e9)
+        report(f"{prefix}cout_ff", cell["cout"] * 1e15)
+        report(f"{prefix}cin_ff", cell["cin"] * 1e15)
+        report(f"{prefix}tz_ps", cell["tz"] * 1e12)
+        report(f"{prefix}tp_ps", cell["tp"] * 1e12)
+    report("cmfb_gin_ns", values["cmfb"]["gin"] * 1e9)
+    report("cmfb_cin_ff", values["cmfb"]["cin"] * 1e15)
     report("receiver_gin_us", values["receiver"]["gin"] * 1e6)
     report("receiver_cin_ff", values["receiver"]["cin"] * 1e15)
     report("receiver_alpha", values["receiver"]["alpha"])
-    for name, value in values["capacitance"].items():
+    report("receiver_gout_ns", values["receiver"]["gout"] * 1e9)
+    report("receiver_cout_ff", values["receiver"]["cout"] * 1e15)
+    for name, value in {**values["capacitance"], **values["wires"]}.items():
         report(f"{name}_ff", value * 1e15)
-    for name, node in values["node"].items():
-        report(f"c_node_{name}_ff", node["c"] * 1e15)
-        report(f"g_node_{name}_over_g", node["g"] / cell["g"])
-    report("coupling_error_over_g", values["coupling_error_over_g"])
+    for name, (c, conductance) in node_totals(values).items():
+        report(f"node_{name}_c_ff", c * 1e15)
+        report(f"node_{name}_g_over_g", conductance / g)
 
 
 # BENCH
 
 def bench_model(corner):
-    """The model against the transistors at this corner, every parameter from this run's own decks."""
+    """The model against the transistors at this corner, every parameter from this run's own block decks."""
     code, reference = trim(corner)
     values = block_values(corner, code)
     values["code"] = code
@@ -383,6 +494,8 @@ def bench_model(corner):
     freq, outputs = transistor_response(corner, code, reference)
     transistors = response_figures(freq, outputs)
     model_freq, model_outputs = model_response(corner.folder, values)
+    if not np.allclose(model_freq, freq, rtol=1e-9):
+        raise MeasureError("the model and the ac deck sweep different frequencies")
     model = response_figures(model_freq, model_outputs)
     for name, found in (("transistor", transistors), ("model", model)):
         for channel in "iq":
@@ -390,9 +503,11 @@ def bench_model(corner):
             report(f"zt_peak_{channel}_{name}_dbohm", found[f"peak_{channel}"])
         report(f"irr_min_{name}_db", found["irr_min"])
         report(f"irr_2m_{name}_db", found["irr_2m"])
-    fc_error, gain_error = agreement(model, transistors)
+    fc_error, peak_error = agreement(model, transistors)
     report("fc_err_pct", fc_error)
-    report("gain_err_db", gain_error)
+    report("peak_err_db", peak_error)
+    report("irr_min_err_db", abs(model["irr_min"] - transistors["irr_min"]))
+    report("gain_err_db", band_gain_error(freq, model_outputs, outputs))
 
 
 # SWEEPS
@@ -468,8 +583,8 @@ def matching_estimate(gain_error, phase_deg):
 
 
 def instances(text):
-    """ngspice paths (below the filter's own instance) of every unit cell and MIM capacitor of the model,
-    as (path, capacitance parameter), None for a cell."""
+    """ngspice paths (below the filter's own instance) of every unit cell and integrating capacitor of the
+    model, as (path, capacitance parameter), None for a cell."""
     bodies, current = {}, None
     for line in text.splitlines():
         tokens = line.split()
@@ -489,7 +604,7 @@ def instances(text):
                 name = inner[0].lower()
                 if name.startswith("n") and "bif_gm_unit" in inner:
                     found.append((f"{tokens[0].lower()}.{name}", None))
-                elif name.startswith("c"):
+                elif name.startswith("c") and inner[3].strip("{}").startswith("c_mim"):
                     found.append((f"{tokens[0].lower()}.{name}", inner[3].strip("{}")))
     if not found:
         raise MeasureError("the model netlist has no cells")

@@ -6,6 +6,7 @@ module bif_gm_va(inp, inn, outp, outn);
 
   (*type="instance"*) parameter real g = 5e-6 from [0:inf);     // S, mixed-mode, as the gm bench measures it
   (*type="instance"*) parameter real gout = 0 from [0:inf);     // S, mixed-mode
+  (*type="instance"*) parameter real cout = 0 from [0:inf);     // F, mixed-mode
   (*type="instance"*) parameter real cin = 0 from [0:inf);      // F, mixed-mode
   parameter real tz = 0 from [0:inf);                           // s, zero of g
   parameter real tp = 0 from [0:inf);                           // s, pole of g
@@ -17,7 +18,7 @@ module bif_gm_va(inp, inn, outp, outn);
     I(shifted) <+ 1e-6*(V(shifted) + tp*ddt(V(shifted)) - V(inp, inn) - tz*ddt(V(inp, inn)));
 
     // OUTPUT
-    I(outp, outn) <+ g*V(shifted) + gout*V(outp, outn);
+    I(outp, outn) <+ g*V(shifted) + gout*V(outp, outn) + cout*ddt(V(outp, outn));
 
     // INPUT
     I(inp, inn) <+ cin*ddt(V(inp, inn));
