@@ -3,6 +3,7 @@ bitimage-filter power-up and image rejection in transient
 .param tone=0.5u
 .param phase_i=90
 .param write_edge=3.05u
+.param stop=50u
 .include $ROOT/ip/bif_pole2.sp
 .include $ROOT/ip/bif_pole3.sp
 .include $ROOT/ip/bitimage_filter.sp
@@ -33,8 +34,10 @@ abus [clock reset_n write data3 data2 data1 data0] [d_clock d_reset_n d_write d_
 * TRIM REGISTER
 * bif_trim runs in Icarus, compiled by make rtl. Its ports are taken in declaration order, most
 * significant bit first. The delay is a flip-flop's clock to output.
+* ngspice lower-cases the strings of a .model line, so the compiled module is named by a lower-case path
+* relative to the run folder, where meas/bench.py places a copy of it.
 aregister [d_clock d_reset_n d_write d_data3 d_data2 d_data1 d_data0] [d_trim3 d_trim2 d_trim1 d_trim0] trim_register
-.model trim_register d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bif_trim.vvp"] delay=0.4n
+.model trim_register d_cosim simulation="ivlng" sim_args=["bif_trim.vvp"] delay=0.4n
 
 * OUTPUT STAGE
 * Each bit drives its DAC pin through the kit's buf_1 on the ramping supply, so a high pin follows vdd.
@@ -54,11 +57,12 @@ itone_qn 0 iqn sin(0 {tone} 2meg 0 0 180)
 
 * Icarus cannot run a second analysis in one session, so each ngspice run makes one transient.
 .options reltol=1e-4
+.csparam stop={stop}
 .control
 set wr_vecnames
 set wr_singlescale
 save oip oin oqp oqn vdd trim3 trim2 trim1 trim0
-tran 2n 50u 0 2n
+tran 2n $&stop 0 2n
 let out_i = v(oip) - v(oin)
 let out_q = v(oqp) - v(oqn)
 let supply = v(vdd)

@@ -1,5 +1,6 @@
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -327,6 +328,7 @@ def compression(corner, g):
 # The trim register acts in the tran deck: reset at power-up, then one bus write of the trimmed code.
 REGISTER_SOURCE = ROOT / "rtl" / "bif_trim.sv"
 REGISTER = ROOT / "build" / "rtl" / "bif_trim.vvp"
+REGISTER_COPY = "bif_trim.vvp"  # in the run folder, as the tran deck names it
 RESET_CODE = 7
 WRITE_EDGE = 3.05e-6
 TRAN_WINDOW = 10e-6
@@ -343,6 +345,23 @@ def compiled_register():
         raise MeasureError(f"{REGISTER} is missing, so the trim register cannot run (make rtl builds it)")
     if REGISTER.stat().st_mtime < REGISTER_SOURCE.stat().st_mtime:
         raise MeasureError(f"{REGISTER} is older than {REGISTER_SOURCE} (make rtl rebuilds it)")
+
+
+def place_register(folder):
+    """Copy the compiled register into the run folder, where the tran deck opens it by a relative path."""
+    compiled_register()
+    shutil.copyfile(REGISTER, Path(folder) / REGISTER_COPY)
+
+
+def tran_run(corner, name, params):
+    """One run of the tran deck, its record kept as tran_NAME.txt. Icarus's messages in the log fail it."""
+    log = simulate(corner, f"tran_{name}", deck_text(corner, "tran", params), ["tran.txt"])
+    bad = [line for line in log.read_text().splitlines() if COSIM_FATAL.search(line)]
+    if bad:
+        raise MeasureError(f"tran_{name}: {bad[0].strip()} (see {log})")
+    record = corner.folder / f"tran_{name}.txt"
+    (corner.folder / "tran.txt").replace(record)
+    return read_table(record, ["time", "out_i", "out_q", "supply"] + PINS)
 
 
 def pin_code(table, index):
@@ -386,17 +405,11 @@ def register_state(table, written):
 
 def bench_tran(corner):
     code, _ = trim(corner)
-    compiled_register()
+    place_register(corner.folder)
     runs, states = {}, {}
     for name, phase in (("signal", 90), ("image", 270)):
         params = {"code": code, "phase_i": phase, "write_edge": f"{WRITE_EDGE:g}"}
-        log = simulate(corner, f"tran_{name}", deck_text(corner, "tran", params), ["tran.txt"])
-        bad = [line for line in log.read_text().splitlines() if COSIM_FATAL.search(line)]
-        if bad:
-            raise MeasureError(f"tran_{name}: {bad[0].strip()} (see {log})")
-        record = corner.folder / f"tran_{name}.txt"
-        (corner.folder / "tran.txt").replace(record)
-        runs[name] = read_table(record, ["time", "out_i", "out_q", "supply"] + PINS)
+        runs[name] = tran_run(corner, name, params)
         states[name] = register_state(runs[name], code)
     after_reset, held, settled = states["signal"]
     signal, image = runs["signal"], runs["image"]

@@ -11,7 +11,7 @@ DESIGN = ROOT / "rtl" / "bif_trim.sv"
 # testbench, figures that its run must print
 BENCHES = {
     "bif_trim_tb": ("checks", "failures"),
-    "bif_trim_reset_tb": ("reset_checks", "reset_failures", "unknown_outputs"),
+    "bif_trim_reset_tb": ("reset_checks", "reset_failures", "load_checks", "load_failures", "unknown_outputs"),
 }
 
 
@@ -19,9 +19,9 @@ class BenchError(Exception):
     pass
 
 
-def run(name, command):
-    result = subprocess.run(command, cwd=BUILD, capture_output=True, text=True)
-    log = BUILD / f"{name}.log"
+def run(name, command, folder=BUILD):
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    log = folder / f"{name}.log"
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError(f"{name}: {command[0]} exit code {result.returncode}, see {log}")
@@ -44,13 +44,13 @@ def figures(name, text, names):
     return found
 
 
-def bench(name, names):
+def bench(name, names, design=DESIGN, folder=BUILD):
     testbench = ROOT / "rtl" / "tb" / f"{name}.sv"
-    compiled = BUILD / f"{name}.vvp"
+    compiled = folder / f"{name}.vvp"
     compiled.unlink(missing_ok=True)
     run(f"{name}.compile", ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", name, "-o", str(compiled),
-                            str(testbench), str(DESIGN)])
-    return figures(name, run(name, ["vvp", "-n", str(compiled)]), names)
+                            str(testbench), str(design)], folder)
+    return figures(name, run(name, ["vvp", "-n", str(compiled)], folder), names)
 
 
 def main():
@@ -59,15 +59,15 @@ def main():
         results = {}
         for name, names in BENCHES.items():
             results.update(bench(name, names))
-        if results["checks"] == 0 or results["reset_checks"] == 0:
+        if 0 in (results["checks"], results["reset_checks"], results["load_checks"]):
             raise BenchError("a testbench made no checks")
     except (BenchError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     # FIGURES
     # Printed only once both runs have compiled, finished and reported, so that a broken run gives none
-    print(f"checks = {results['checks'] + results['reset_checks']}")
-    print(f"failures = {results['failures'] + results['reset_failures']}")
+    print(f"checks = {results['checks'] + results['reset_checks'] + results['load_checks']}")
+    print(f"failures = {results['failures'] + results['reset_failures'] + results['load_failures']}")
     print(f"unknown_outputs = {results['unknown_outputs']}")
     return 0
 

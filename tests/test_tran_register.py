@@ -1,10 +1,12 @@
 import os
+import re
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
 from meas import MeasureError, bench
-from meas.bench import PINS, WRITE_EDGE, pin_code, register_state
+from meas.bench import PINS, WRITE_EDGE, deck_text, pin_code, register_state
 
 SUPPLY = 1.8
 RAMP = 5e-6
@@ -71,3 +73,32 @@ def test_a_missing_or_stale_register_build_fails(tmp_path, monkeypatch):
     os.utime(tmp_path / "bif_trim.vvp", (0, 0))
     with pytest.raises(MeasureError, match="older"):
         bench.compiled_register()
+
+
+def test_place_register_copies_the_build_into_the_run_folder(tmp_path, monkeypatch):
+    source = tmp_path / "bif_trim.sv"
+    source.write_text("module bif_trim; endmodule\n")
+    build = tmp_path / "Build" / "bif_trim.vvp"
+    build.parent.mkdir()
+    build.write_text("compiled\n")
+    monkeypatch.setattr(bench, "REGISTER_SOURCE", source)
+    monkeypatch.setattr(bench, "REGISTER", build)
+    run = tmp_path / "Run"
+    run.mkdir()
+    bench.place_register(run)
+    assert (run / bench.REGISTER_COPY).read_text() == "compiled\n"
+
+    os.utime(build, (0, 0))
+    (run / bench.REGISTER_COPY).unlink()
+    with pytest.raises(MeasureError, match="older"):
+        bench.place_register(run)
+    assert not (run / bench.REGISTER_COPY).exists()
+
+
+def test_tran_deck_opens_the_register_copy_by_a_lower_case_relative_path(tmp_path):
+    corner = SimpleNamespace(header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice")
+    text = deck_text(corner, "tran", {"code": 9, "stop": "3.2e-06"})
+    assert re.findall(r'sim_args=\["([^"]*)"\]', text) == [bench.REGISTER_COPY]
+    assert bench.REGISTER_COPY == bench.REGISTER_COPY.lower()
+    assert "/" not in bench.REGISTER_COPY
+    assert ".param stop=3.2e-06" in text.splitlines()

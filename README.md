@@ -89,7 +89,7 @@ sky130A is expected under $PDK_ROOT. The layout script runs on $PYTHON_EXE where
 | model/ | The Verilog-A model of the unit cell, the integrating node and the receiver, and the model filter's netlist |
 | rtl/ | The trim register bif_trim, its testbench and reset test (rtl/tb/) and their runner |
 | flow/ | The trim register's OpenROAD flow: configuration, constraints, the script and its timing step |
-| tests/ | pytest tests of meas/, with their own inputs in tests/cases/, and the planted faults in tests/faults/ |
+| tests/ | pytest tests of meas/, of the reset test against broken copies of the trim register, and of a short tran run from a copy of the tree at a path with capital letters, with their own inputs and patches in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | The configurations of the filter and of the drawn core, the locked limits and the pending list |
 | crossings/ | The configuration of the crossing runs and the script that records them |
 | doc/ | The datasheet, design notes, the design review, the headroom budget, the records of the runs outside CI and one note for each design failure |
