@@ -22,3 +22,5 @@ ngspice lower-cases the string arguments of a .model line. The tran deck named t
 | tests/test_tran_clone.py | A copy of the tree at a path ending in Clone, with the register built there by `make rtl`, runs the tran deck through bench.place_register and bench.tran_run at tt for 3.2 us with code 8 written. The pins must read code 7 under reset and after release, and code 8 from 100 ns after the write edge. |
 
 The clone test takes about 25 s. Run once with the deck's old whole-path line, it fails on the "mismatched XSPICE" line.
+
+The whole tran bench at tt, run from a path in lower case (`signoff sim signoff/bitimage_filter.toml tran --corner tt --samples 0`, this revision, 15 minutes), prints trim_code 7, reset_code 7, register_code 7, write_settled_us 4.50 and irr_2m_db 53.05 dB. tt trims to the reset code, so that run does not show the write on the pins, which the clone test does with code 8.
