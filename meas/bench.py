@@ -1,5 +1,6 @@
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -10,7 +11,7 @@ from meas import MeasureError
 from meas.loop import phase_margin, return_ratio
 from meas.response import att, band_edges, input_noise, irr_at, irr_min, peak, pick_code
 from meas.spectrum import im3, irr_tran, tone
-from meas.table import complex_column, read_table, sweep_rows, tran_stop
+from meas.table import complex_column, read_table, spice_number, sweep_rows, tran_stop
 
 ROOT = Path(__file__).resolve().parent.parent
 CODES = range(16)
@@ -331,6 +332,7 @@ def compression(corner, g, stop):
 # The trim register acts in the tran deck: reset at power-up, then one bus write of the trimmed code.
 REGISTER_SOURCE = ROOT / "rtl" / "bif_trim.sv"
 REGISTER = ROOT / "build" / "rtl" / "bif_trim.vvp"
+REGISTER_COPY = "bif_trim.vvp"  # in the run folder, as the tran deck names it
 RESET_CODE = 7
 WRITE_EDGE = 3.05e-6
 TRAN_WINDOW = 10e-6
@@ -347,6 +349,28 @@ def compiled_register():
         raise MeasureError(f"{REGISTER} is missing, so the trim register cannot run (make rtl builds it)")
     if REGISTER.stat().st_mtime < REGISTER_SOURCE.stat().st_mtime:
         raise MeasureError(f"{REGISTER} is older than {REGISTER_SOURCE} (make rtl rebuilds it)")
+
+
+def place_register(folder):
+    """Copy the compiled register into the run folder, where the tran deck opens it by a relative path."""
+    compiled_register()
+    shutil.copyfile(REGISTER, Path(folder) / REGISTER_COPY)
+
+
+def tran_run(corner, name, params):
+    """One run of the tran deck, its record kept as tran_NAME.txt. Icarus's messages in the log fail it."""
+    text = deck_text(corner, "tran", params)
+    # the tran line takes its stop from .param stop through .csparam
+    stop = re.findall(r"^\.param\s+stop\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+    if len(stop) != 1:
+        raise MeasureError(f"the tran deck sets its stop {len(stop)} times, not once")
+    log = simulate(corner, f"tran_{name}", text, ["tran.txt"])
+    bad = [line for line in log.read_text().splitlines() if COSIM_FATAL.search(line)]
+    if bad:
+        raise MeasureError(f"tran_{name}: {bad[0].strip()} (see {log})")
+    record = corner.folder / f"tran_{name}.txt"
+    (corner.folder / "tran.txt").replace(record)
+    return read_table(record, ["time", "out_i", "out_q", "supply"] + PINS, stop=spice_number(stop[0]))
 
 
 def pin_code(table, index):
@@ -390,17 +414,11 @@ def register_state(table, written):
 
 def bench_tran(corner):
     code, _ = trim(corner)
-    compiled_register()
+    place_register(corner.folder)
     runs, states = {}, {}
     for name, phase in (("signal", 90), ("image", 270)):
-        text = deck_text(corner, "tran", {"code": code, "phase_i": phase, "write_edge": f"{WRITE_EDGE:g}"})
-        log = simulate(corner, f"tran_{name}", text, ["tran.txt"])
-        bad = [line for line in log.read_text().splitlines() if COSIM_FATAL.search(line)]
-        if bad:
-            raise MeasureError(f"tran_{name}: {bad[0].strip()} (see {log})")
-        record = corner.folder / f"tran_{name}.txt"
-        (corner.folder / "tran.txt").replace(record)
-        runs[name] = read_table(record, ["time", "out_i", "out_q", "supply"] + PINS, stop=tran_stop(text))
+        params = {"code": code, "phase_i": phase, "write_edge": f"{WRITE_EDGE:g}"}
+        runs[name] = tran_run(corner, name, params)
         states[name] = register_state(runs[name], code)
     after_reset, held, settled = states["signal"]
     signal, image = runs["signal"], runs["image"]

@@ -145,9 +145,11 @@ def test_rows_of_the_sweeps_that_the_model_code_writes():
     assert (sweep_rows(SWEEP), sweep_rows(MISMATCH_SWEEP)) == (701, 101)
 
 
-@pytest.mark.parametrize("deck", ["tran", "im3"])
-def test_stop_of_the_bench_decks(deck):
-    assert tran_stop((ROOT / "benches" / f"{deck}.sp").read_text()) == pytest.approx(50e-6, rel=1e-12)
+def test_stop_of_the_bench_decks():
+    assert tran_stop((ROOT / "benches" / "im3.sp").read_text()) == pytest.approx(50e-6, rel=1e-12)
+    # the tran deck's line takes its stop from a parameter, which the bench reads instead
+    with pytest.raises(MeasureError):
+        tran_stop((ROOT / "benches" / "tran.sp").read_text())
 
 
 @pytest.mark.parametrize("text", [
