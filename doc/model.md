@@ -1,55 +1,58 @@
 # Verilog-A model of the filter
 
-The model is the ladder of ip/ rebuilt from three small Verilog-A modules and plain capacitors, with every value taken from block simulations at the same corner and trim code. It is linear, so it gives the small-signal response, image rejection and mismatch statistics in a fraction of a second, and nothing on linearity, noise or common mode. `make model` compiles model/*.va with OpenVAF into build/model, and the sign-off configuration loads the result through spice.osdi.
+The model is the ladder of ip/ rebuilt from three small Verilog-A modules and plain capacitors. Each element stands for one block of the circuit and takes its values from that block's own deck at the same corner and trim code. Nothing is fitted to the whole filter, so a wrong figure of any block moves the model away from the transistors. The model is linear: it gives the small-signal response, the image rejection and the mismatch statistics in a fraction of a second, and nothing on linearity, noise or common mode. `make model` compiles model/*.va with OpenVAF into build/model, and the sign-off configuration loads the result through spice.osdi.
 
 | Module | File | Equations | Parameters |
 | --- | --- | --- | --- |
-| bif_gm_va | model/bif_gm.va | i(outp, outn) = g H(s) v(inp, inn) + gout v(outp, outn), i(inp, inn) = s cin v(inp, inn), H(s) = (1 + s tz)/(1 + s tp) | g, gout, cin, tz, tp |
-| bif_node_va | model/bif_node.va | i(p, n) = (gloss + s c) v(p, n), and the common mode held to ground by gcm | c, gloss, gcm |
-| bif_receiver_va | model/bif_receiver.va | each pin draws (gin + s cin) v(pin), and alpha gin v(pin) enters its side of node 1 | gin, cin, alpha |
+| bif_gm_va | model/bif_gm.va | i(outp, outn) = g H(s) v(inp, inn) + (gout + s cout) v(outp, outn), i(inp, inn) = s cin v(inp, inn), H(s) = (1 + s tz)/(1 + s tp) | g, gout, cout, cin, tz, tp |
+| bif_cmfb_va | model/bif_cmfb.va | i(p, n) = (gin + s cin) v(p, n), and the common mode held to ground by gcm | gin, cin, gcm |
+| bif_receiver_va | model/bif_receiver.va | each pin draws (gin + s cin) v(pin), and alpha gin v(pin) enters its side of node 1, whose pin has its own gout + s cout | gin, cin, alpha, gout, cout |
 
-Every quantity is in mixed-mode terms, as the gm and nodes benches measure them: current into one side per volt of differential voltage. The phase of g is a zero (a lead) or a pole (a lag), since OpenVAF gives wrong results for delays.
+Every cell figure is in mixed-mode terms, as the gm bench measures it: current into one side per volt of differential voltage. The receiver's figures are per pin. The phase of g is a zero (a lead) or a pole (a lag), since OpenVAF gives wrong results for delays.
 
-model/bitimage_filter_model.sp holds the poles and the top with the same 44 unit cells on the same nets as ip/, which tests/test_model.py checks. Each MIM capacitor of C1, C2 and C3 is a plain capacitor. Everything else on a node (the tenth-scale cells, the CMFB amplifier, the receiver's output, the ballast, the wires and, on node 3, the bench's 1 pF loads) is one bif_node_va per node and channel.
+## What each node is built from
 
-## Parameters
+model/bitimage_filter_model.sp holds the poles and the top with the same 44 unit cells, 8 tenth-scale cells, 6 CMFB amplifiers and 2 receivers on the same nets as ip/, which tests/test_model.py checks. The model bench (`python3 -m meas.model`, bench model of signoff/bitimage_filter.toml) first runs the trim sweep of the transistor filter for the code, then these decks at that code:
 
-The model bench (`python3 -m meas.model`, bench model of signoff/bitimage_filter.toml) runs these decks through $SIGNOFF_HEADER and $SIGNOFF_NETLIST at its corner:
+| Element | In the circuit | Model | Taken from |
+| --- | --- | --- | --- |
+| Unit cell | bif_gm, 44 | bif_gm_unit | gm deck: g at 1 kHz, the phase of g at 1.5, 2 and 2.5 MHz, the output admittance and the input capacitance at 2 MHz |
+| Tenth-scale cell | bif_damp, 2 crossed on each side of nodes 1 and 3 | bif_damp_unit | benches/model_blocks.sp: g and its phase, the input capacitance and the output admittance |
+| CMFB amplifier | bif_cmfb, one on each node | bif_cmfb_unit | benches/model_blocks.sp: the differential admittance of its sense inputs, its output held where the reference loop holds it |
+| Receiver | bif_receiver, one per channel | bif_receiver_unit | benches/model_blocks.sp: the pin's admittance and the share of its current that reaches node 1 with the outputs held, then each output's admittance with no input signal |
+| C1, C2, C3 | two MIM halves across each node | ccap_* | benches/model_blocks.sp, capacitors of the sizes in ip/ (checked) |
+| Ballast | 1 pF MIM from each side of nodes 1 and 2 to vss | cballast_* | benches/model_blocks.sp, a capacitor of the size in ip/ (checked) |
+| Wires | node 1 drawn, nodes 2 and 3 estimated | cwire_* | the capacitor lines of the sections as the run simulates them: pole 1 from the extracted netlist, poles 2 and 3 from ip/ |
+| Source and load | fixture | r, c and cload on each copy | benches/fixture.sp as written (200 kohm and 0.5 pF on each pin, 1 pF on each output) |
 
-1. The trim sweep of the transistor filter, which picks the code.
-2. The gm deck at that code: g (g_us), gout (gout_ns), cin (cin_ff) and the phase of g at 1.5, 2 and 2.5 MHz. The phase is fitted as omega tau through the origin, and tau becomes tz for a lead or tp for a lag.
-3. benches/model_blocks.sp at that code: the receiver and the MIM capacitors. The receiver's pins carry the fixture's DC current and an AC current with no source network, so the pin voltage gives gin and cin, and the output current gives alpha. The capacitors are of the sizes in ip/, which the bench checks.
-4. The nodes deck at that code: the filter's 6 x 6 admittance at 2 MHz. Each node's c and gloss are its diagonal less what the model's own cells and capacitors put there at 2 MHz.
-5. The ac deck at that code: the transistors' response.
+A wire capacitor between a node's two sides stays across it. One from a side to any other net (vss, a bias line, the other channel's node) goes to ground, which is what the differential signal sees, since the other channel's node couples equally to both sides.
 
-The fixture's input network enters the model as it is written in benches/fixture.sp (200 kohm and 0.5 pF from each pin to ground), and the model is driven as the ac deck drives the transistors. The bench then prints every parameter, the centre frequency and peak transimpedance of both outputs for both filters, and the two figures of the rows:
+The cells' input and triode devices sit in an n-well on vnw, which the bias holds through a high-ohmic divider. In the filter vnw carries the junction current of every cell, which lifts it: at fast the wells are forward biased by 0.27 V against 0.35 V with one cell on the line, and the cell's g is 1.6% lower (gm deck at code 3, revision 2296aab). Both block decks therefore carry benches/well_load.sp, which stands for the filter's cells that the deck does not hold, at rest, with widths, fingers and junctions scaled by their count (tests/test_well_load.py checks the scaling and the counts against ip/). With it the gm deck gives the forward bias of the whole filter to within 1 mV.
 
-- fc_err_pct = 100 |fc_model / fc_transistors - 1|, the worse of the I and Q outputs (row model_fc, at most 3 %);
-- gain_err_db = |peak of the model - peak of the transistors| in dBohm, the worse of the two outputs (row model_gain, at most 0.5 dB).
+The model leaves out what no block deck gives: couplings between different nodes through the wiring or a cell's gate-drain capacitance (only the forward g and its phase), the receiver's reverse transmission, and the junction areas of the drawn core, for which the block decks use those of the schematics. The nodes bench of the transistor filter, which the model no longer reads, shows what this leaves (see below).
+
+## Figures
+
+The bench prints every parameter, each node's capacitance and conductance in the model (node_1i_c_ff, node_1i_g_over_g and so on, the diagonal of its admittance at 2 MHz without the output loads), the centre frequency and peak transimpedance of both outputs for both filters, and these comparisons, each the worse of the I and Q outputs:
+
+- fc_err_pct = 100 |fc_model / fc_transistors - 1| (row model_fc, at most 3 %);
+- gain_err_db, the largest difference of the signal gain between the two filters over 1.5 to 2.5 MHz (row model_gain, at most 0.5 dB);
+- peak_err_db, the difference of the peak transimpedance, and irr_min_err_db, the difference of the least image rejection over 1.5 to 2.5 MHz, printed with no row.
 
 The parameters go to model_parameters.json in the run's folder, from which the mismatch run takes its nominal model.
 
 ## Results
 
-`signoff sim signoff/bitimage_filter.toml model --corner CORNER --samples 0`, extracted pole 1, on this revision:
+RESULTS
 
-| Figure | tt | slow | fast |
-| --- | --- | --- | --- |
-| Trim code | 8 | 14 | 2 |
-| g, gm deck | 4.856 uS | 5.689 uS | 4.292 uS |
-| Phase of g, as tz or tp | tz 152 ps | tz 255 ps | tp 1.8 ps |
-| Centre frequency, transistors / model | 2.0132 / 2.0159 MHz | 1.9755 / 1.9796 MHz | 1.9763 / 2.0073 MHz |
-| Peak transimpedance, transistors / model | 99.61 / 99.66 dBohm | 96.30 / 96.33 dBohm | 101.47 / 101.61 dBohm |
-| Image rejection, 1.5 to 2.5 MHz, transistors / model | 45.9 / 46.0 dB | 44.4 / 44.4 dB | 47.9 / 47.2 dB |
-| fc_err_pct (at most 3 %) | 0.14 % | 0.21 % | 1.57 % |
-| gain_err_db (at most 0.5 dB) | 0.045 dB | 0.035 dB | 0.14 dB |
-| Wall time, CPU time | 1.9, 1.9 min | 2.1, 2.1 min | 2.1, 2.1 min |
+## Tests
 
-At fast the transistors' coupling terms in the nodes run are 2.6% below the g of the gm deck's cell, while at tt and slow they are within 0.2%. The coupling sets the centre frequency, so this is most of the 1.6% at fast. The likely cause is the well line. The gm deck biases one cell, while in the filter vnw carries the junction current of every cell. In operating points of the whole filter (ac deck at the trimmed code) the input devices' well is forward biased by 0.30 V at fast against 0.38 V in the gm deck, and by 0.47 V at tt against 0.52 V, with IB within 0.1% of the gm deck's in both. A smaller forward bias raises the threshold of the input and triode devices and so moves g.
+- tests/test_model.py: the ladder of the model against that of ip/, a known admittance of a small ladder, the wire loads of a small extracted netlist, the gain comparison over the band on a known tilt in both orders, the ideal model against the closed form of the shifted Butterworth ladder, and a run of the model from the committed block logs (tests/cases/model_gm.log and model_blocks.log) in which every MIM figure is made 10% larger, which must lower the centre frequency by 2 to 5%.
+- The planted fault model_c2_read (tests/faults/model_c2_read.patch) reads each half of C2 from the blocks deck's C3 capacitor. The sign-off's fault check applies it to a copy and requires row model_fc to fail.
 
 ## Runs outside CI
 
-- `make model-sweeps` runs the model at every trim code of tt, slow and fast, each code with its own gm, blocks and nodes decks, and writes doc/model_sweeps.md and doc/model_sweeps.png.
-- `make model-mismatch` takes the spread of g and of the MIM capacitors from 30 samples of benches/model_blocks.sp, runs 1000 samples of the model at tt, and writes doc/model_mismatch.md and doc/model_mismatch.png with the image rejection against an I/Q error at the input.
+- `make model-sweeps` runs the model at every trim code of tt, slow and fast, each code with its own gm and blocks decks, and writes doc/model_sweeps.md and doc/model_sweeps.png.
+- `make model-mismatch` runs the model bench at tt for the nominal model and its trim code, takes the spread of g and of the MIM capacitors from 30 samples of benches/model_blocks.sp at that code, runs 1000 samples of the model at tt, and writes doc/model_mismatch.md and doc/model_mismatch.png with the image rejection against an I/Q error at the input.
 
 Both use model/runs.toml, which has the corners of the locked limits and no rows.
