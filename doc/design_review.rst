@@ -201,14 +201,14 @@ catches them. Each has its test or run, and a figure from another run than the s
        beta multiplier in its zero-current state.
      - fatal
      - tests/faults/startup_sense_gate.patch, applied to a copy by the sign-off.
-     - [[fault]] startup_sense_gate, caught by row startup (iref 6.9e-17 to 1.4e-7 uA over tt, slow and
+     - [[fault]] startup_sense_gate, caught by row startup (iref 1.3e-16 to 2.8e-7 uA over tt, slow and
        fast, fault check of the sign-off run).
    * - 23
      - Planted: one I-to-Q coupling cell of pole 3 with its inputs not crossed, so it couples with the
        wrong sign.
      - serious
      - tests/faults/pole3_coupling_uncrossed.patch.
-     - [[fault]] pole3_coupling_uncrossed, caught by row model_gain (2.58 to 3.09 dB over tt, slow and
+     - [[fault]] pole3_coupling_uncrossed, caught by row model_gain (3.29 to 4.84 dB over tt, slow and
        fast, fault check of the sign-off run); the model keeps the ladder of the plan.
    * - 24
      - Planted: the bottom-plate lane of two C1 halves run to their top-plate trunk in the layout script,
@@ -221,7 +221,7 @@ catches them. Each has its test or run, and a figure from another run than the s
      - Planted: the trim register resets to code 8 instead of the typical code 7.
      - serious
      - tests/faults/trim_reset_code.patch.
-     - [[fault]] trim_reset_code, caught by row logic_bench (206 failed checks, fault check of the sign-off
+     - [[fault]] trim_reset_code, caught by row logic_bench (215 failed checks, fault check of the sign-off
        run); the tran bench also reads the reset code from the pins.
 
 Review of the drawn filter at 1.62 V
@@ -251,7 +251,7 @@ names, with pole 1 extracted.
      - Unit cell 1.7 times as wide at beta ratio 8 (input 7.14/1.85, triode 1.93/4), sources 24/2 and
        loads 64/8, every vbp-mirrored PMOS twice as wide. IB at slow falls from 4.1 to 2.49 uA for the
        same g, and the loads and sources gain 50 to 100 mV of margin.
-     - im3 bench at slow and tt (row im3), sign-off run: -28.3 dBc at slow, -44.4 dBc at tt. Still open
+     - im3 bench at slow and tt (row im3), sign-off run: -27.8 dBc at slow, -44.2 dBc at tt. Still open
        at slow after three recorded attempts, listed in signoff/pending (doc/headroom.md).
    * - 27
      - At fs, 1.62 V, -40 C with R and C high IM3 is -27.7 dBc at code 13.
@@ -276,7 +276,7 @@ names, with pole 1 extracted.
      - serious
      - The diode that the DAC feeds is 1.52 times as wide as the cell bias copies, which moves every code
        up by about four; the 4:1 span is kept, since the wider cell moves g by 5 to 6% a code.
-     - ac bench at tt, slow and fast (sign-off run: codes 7, 13, 3) and at the ten
+     - ac bench at tt, slow and fast (sign-off run: codes 7, 12, 3) and at the ten
        crossings (crossings run: codes 4 to 13). No corner trims to code 0 or 15.
    * - 31
      - Trial copy with node 1 at half impedance: node 1 is cleaner (-55 dBc) but the output stays at
@@ -296,7 +296,7 @@ names, with pole 1 extracted.
      - serious
      - The window is budgeted in conductance as well as in volts.
      - im3 bench prints the largest gds of the loads and sources of every node and gds_over_g_worst
-       (sign-off run, slow: 0.72 uS at most, gds_over_g_worst 0.107); gm bench prints gds_max_us_source and gds_max_us_load. tests/test_bench.py checks the reading of both.
+       (sign-off run, slow: 0.65 uS at most, gds_over_g_worst 0.103); gm bench prints gds_max_us_source and gds_max_us_load. tests/test_bench.py checks the reading of both.
    * - 34
      - Node 1's loads ran 16% hot at slow (26% with the wider cell), because the receiver's fixed sinks
        follow the core current I0 while the mixer's current does not.
@@ -328,8 +328,8 @@ names, with pole 1 extracted.
        tt with R and C high, and the trim left att_3m at 8.1 and 11.5 dB there.
      - fatal
      - The crossed tenth-scale cell on node 2 is removed, so the loads' own 0.2 g damps the top.
-     - Crossings run, ss_cold_high_vdd_rc_high and tt_rc_high: att_3m 20.0 and 19.1 dB; nodes bench at tt (sign-off run):
-       gnode2_over_g 0.199 (`signoff sim signoff/bitimage_filter.toml nodes --corner tt --samples 0`, extracted).
+     - Crossings run, ss_cold_high_vdd_rc_high and tt_rc_high: att_3m 20.0 and 19.1 dB; nodes deck at tt, extracted
+       (in the model bench of revision ae77876, the last that ran it): node 2 loss 0.199 g.
    * - 39
      - Second review: IM3 at slow still misses with the revised cell (-29.6 dBc on a trial copy).
      - fatal
@@ -471,3 +471,89 @@ and the couplings from the extracted netlist of the run; "sign-off run" is the o
      - minor
      - A p-tap ring on vss round the core, tied to the vss shield tracks.
      - DRC (KLayout and Magic) and LVS of the sign-off run.
+
+Review of the model and its tests
+---------------------------------
+
+A review read the model's code and ran the tests, and found that several rows could not fail for the
+reason they exist. "Model bench" is the command bench model of signoff/bitimage_filter.toml; "sign-off run"
+is the one that the README names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 40
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its status
+   * - 57
+     - The model's node capacitance and loss were the filter's own nodes-deck diagonal less the model's
+       parts, so the MIM capacitance, gout and cin cancelled: with c_mim fixed at 100 fF the model rows
+       were unchanged (0.138 / 0.209 / 1.571 %).
+     - serious
+     - Every node is built from block decks (doc/model.md): the unit cell from the gm deck, the
+       tenth-scale cell, the CMFB amplifier's sense inputs, the receiver's outputs, the integrating and
+       ballast capacitors from benches/model_blocks.sp, the wires from the sections' netlists (pole 1
+       extracted) and the loads from the fixture. The nodes deck is no longer read. bif_node_va is
+       replaced by bif_cmfb_va, whose parameters are bounded from [0:inf).
+     - tests/test_model.py, test_a_tenth_larger_mim_capacitance_moves_the_centre_frequency: with the
+       committed block logs of tt (tests/cases/), every MIM figure 10% larger lowers the model's fc by
+       3.5%. Model bench, sign-off run: model_fc 0.17 / 0.96 / 1.14 %, model_gain 0.25 / 0.32 / 0.25 dB
+       at tt, slow and fast, both met.
+   * - 58
+     - gain_err compared the peak only: at fast the model was +1.77 dB off at 2.5 MHz and -0.81 dB at
+       1.5 MHz.
+     - serious
+     - gain_err_db is the largest difference of the signal gain over 1.5 to 2.5 MHz, the worse of I and Q.
+       The bench also prints peak_err_db and irr_min_err_db (the least image rejection over the band).
+     - tests/test_model.py, test_band_gain_error_* (a known tilt in both orders, a sweep short of the
+       band). Model bench, sign-off run: gain_err_db 0.25 / 0.32 / 0.25 dB, irr_min_err_db 0.42 / 0.20 /
+       0.48 dB at tt, slow and fast.
+   * - 59
+     - The gm deck biased the well unlike the filter: with one cell on vnw the wells were forward biased by
+       0.35 V at fast against 0.27 V in the filter, and g was 1.6% high.
+     - serious
+     - benches/well_load.sp stands for the filter's other cells at rest, widths, fingers and junctions
+       scaled by their count, in the gm deck and in benches/model_blocks.sp.
+     - tests/test_well_load.py (the scaled devices and the counts against ip/). The gm deck of the model
+       bench, sign-off run: well_forward_v 0.448 / 0.545 / 0.274 V at tt, slow and fast, against 0.448 and
+       0.275 V in operating points of the whole filter at tt and fast (doc/model.md).
+   * - 60
+     - The model's planted fault moved no model figure.
+     - moderate
+     - [[fault]] model_c2_read (tests/faults/model_c2_read.patch): the model reads each half of C2 from the
+       blocks deck's C3 capacitor.
+     - Fault check of the sign-off run, where the fault named row model_fc: caught at fast only (3.84%),
+       while gain_err_db was 6.7 to 7.6 dB at every corner. The fault now names row model_gain.
+   * - 61
+     - The model's mismatch spread was taken at code 7 while tt trimmed to 8.
+     - minor
+     - `make model-mismatch` runs the model bench first and takes the spread of the blocks at its trim code
+       (`--at code=N`).
+     - `make model-mismatch` on revision 2296aab (doc/model_mismatch.md): tt trims to 7, the spread taken
+       there.
+   * - 62
+     - A table cut at a row boundary passed the parser.
+     - moderate
+     - read_table requires the row count of a sweep (from the deck's own analysis line) or the stop time of
+       a transient, and every caller states it.
+     - tests/test_table.py: short_cut.txt and tran_signal_cut.txt must fail, off-by-one counts must fail,
+       counts of every bench deck checked against ngspice on small decks.
+   * - 63
+     - The reset test never released reset, so a register that ignores reset passed it.
+     - serious
+     - The reset testbench releases reset, checks the first loads after release and the hold without a
+       write.
+     - tests/test_rtl_reset.py: three broken copies of the register (ignores reset, loads without write
+       enable, drops the first write) must fail, the register itself must pass.
+   * - 64
+     - `make run` from a clone whose path has a capital letter failed in the tran bench ("mismatched
+       XSPICE/co-simulator input counts: 7/0"): ngspice lower-cases the string arguments of a .model line.
+     - serious
+     - The tran bench copies the compiled register into its run folder and the deck names it by that
+       relative, lower-case path (doc/failure_cosim_path.md).
+     - tests/test_tran_clone.py runs the tran deck for 3.2 us from a copy of the tree at a path ending in
+       Clone and reads the reset and the written code on the pins. tran bench of the sign-off run: main_tt
+       53.0 dB.

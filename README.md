@@ -14,7 +14,7 @@ Each path is a leapfrog third-order Butterworth lowpass (0.5 MHz cutoff), shifte
 
 ## Results
 
-From `signoff run signoff/bitimage_filter.toml` on revision d15ce2f (the circuit of this revision, the run that CI repeats), after trim. Each bench whose figure depends on the trim code first sweeps the 16 codes and takes the one whose peak lies nearest 2 MHz. Pole 1 is drawn as a common-centroid core. "Extracted" is the whole filter with the extracted pole 1 core (Magic, capacitance only) and the other blocks as schematics with junction areas and estimated wire loads; the wire loads of nodes 2 and 3 are node 1's extracted wiring per unit column. signoff's status lines say "on the schematic" for this configuration of kind models, but its netlist folder holds the extracted bif_pole1.
+From `signoff run signoff/bitimage_filter.toml` on revision b5d85ae (the circuit and model of this revision, the run that CI repeats), after trim. Each bench whose figure depends on the trim code first sweeps the 16 codes and takes the one whose peak lies nearest 2 MHz. Pole 1 is drawn as a common-centroid core. "Extracted" is the whole filter with the extracted pole 1 core (Magic, capacitance only) and the other blocks as schematics with junction areas and estimated wire loads; the wire loads of nodes 2 and 3 are node 1's extracted wiring per unit column. signoff's status lines say "on the schematic" for this configuration of kind models, but its netlist folder holds the extracted bif_pole1.
 
 | Row | Limit | tt | slow | fast | Source |
 | --- | --- | --- | --- | --- | --- |
@@ -28,8 +28,8 @@ From `signoff run signoff/bitimage_filter.toml` on revision d15ce2f (the circuit
 | Image rejection from a power-up transient, trim register in the run (main_tt) | at least 30 dB | 53.0 | | | extracted |
 | Worst CMFB phase margin of six loops (cmfb_pm) | at least 45 deg | 63.4 | 72.5 | 62.3 | extracted |
 | Bias current after a fast and a slow ramp (startup) | at least 1 uA | 4.51 | 3.10 | 6.44 | schematic (bif_bias) |
-| Verilog-A model against the transistors, centre frequency (model_fc) | at most 3 % | 0.13 | 0.55 | 1.63 | model against extracted |
-| Verilog-A model against the transistors, passband gain (model_gain) | at most 0.5 dB | 0.08 | 0.07 | 0.20 | model against extracted |
+| Verilog-A model against the transistors, centre frequency (model_fc) | at most 3 % | 0.17 | 0.96 | 1.14 | model against extracted |
+| Verilog-A model against the transistors, largest gain difference over 1.5 to 2.5 MHz (model_gain) | at most 0.5 dB | 0.25 | 0.32 | 0.25 | model against extracted |
 | Trim register testbench, failed checks (logic_bench) | 0 | 0 | | | RTL |
 | Trim register, unknown outputs after reset (logic_reset) | 0 | 0 | | | RTL |
 | Trim register routed on sky130hd, worst slack at slow and fast (flow_slack) | at least 0 ns | 0.141 | | | flow |
@@ -43,15 +43,15 @@ From `signoff run signoff/bitimage_filter.toml` on revision d15ce2f (the circuit
 
 `signoff run signoff/bif_pole1.toml` judges the drawn core alone: zero DRC errors in KLayout's kit deck and in Magic's full rules, an LVS match (176 devices, 17 ports), and irr_band on the extracted core in the full circuit at tt, slow and fast (doc/layout_pole1.md). It ends in SIGNOFF PASS. The balance bench of signoff/bitimage_filter.toml reads the centroid of every matched I and Q group of pole 1 from the built GDS and the node 1 and coupling capacitances from the extracted netlist, for the three own rows above.
 
-The model rows compare the Verilog-A model (model/, doc/model.md), with its parameters from block runs at the same corner and code, against the extracted filter. The logic rows come from Icarus (rtl/tb/) and from the stock OpenROAD flow (flow/), which have no corners. The trim register runs in Icarus through ngspice's d_cosim in the power-up transient of main_tt, resets to code 7 and is written with the trimmed code during the supply ramp.
+The model rows compare the Verilog-A model (model/, doc/model.md) against the extracted filter. Every node of the model is built from block runs at the same corner and code (the cells, the CMFB amplifiers' sense inputs, the receivers, the MIM capacitors) and from the sections' wiring, with nothing taken from the whole filter. The logic rows come from Icarus (rtl/tb/) and from the stock OpenROAD flow (flow/), which have no corners. The trim register runs in Icarus through ngspice's d_cosim in the power-up transient of main_tt, resets to code 7 and is written with the trimmed code during the supply ramp.
 
-Four planted faults ([[fault]] entries, tests/faults/) show that the sign-off catches a slip in the bias start-up (row startup), in a coupling cell (row model_gain), in the layout of pole 1 (LVS) and in the trim register (row logic_bench).
+Five planted faults ([[fault]] entries, tests/faults/) show that the sign-off catches a slip in the bias start-up (row startup), in a coupling cell (row model_gain), in the model's read of a block (row model_gain), in the layout of pole 1 (LVS) and in the trim register (row logic_bench).
 
 IM3 at slow misses its row (-27.8 dBc against -35 dBc) after three recorded attempts on the wider cell of this revision (doc/headroom.md). It is listed in signoff/pending, so the run of signoff/bitimage_filter.toml ends in SIGNOFF OPEN. Only a final line of SIGNOFF PASS is signed off.
 
 The crossings of the specification's ranges are recorded in doc/crossings.md (`make crossings`, outside CI, on the schematic of every block, run on the circuit of revision 52b71f5 with the earlier pole 1 floorplan and the earlier wire loads of nodes 2 and 3; it has not been run again on this revision). On revision ae77876 the ac and cmfb benches were run again at fs -40 C, ff 105 C and sf 105 C, all at 1.62 V with R and C high (`signoff sim crossings/crossings.toml ac cmfb --corner fs_cold_rc_high,ff_hot_rc_high,sf_hot_rc_high --samples 0`): every row met, at code 12 in each. Every row that those runs measure is met at all ten crossings, among them sf and fs at 1.62 V, -40 C and 105 C with R and C high, and the trim picks codes 4 to 13 there, so no corner or crossing reaches an end of the range.
 
-The datasheet is doc/datasheet.md, with its curves doc/response.png, doc/rejection.png, doc/trim.png, doc/model_sweeps.png and doc/model_mismatch.png and the layout doc/layout_pole1.png. The model records (doc/model_sweeps.md, doc/model_mismatch.md and their plots) were made on revision 5821894, before the unit cell was widened, and have not been made again.
+The datasheet is doc/datasheet.md, with its curves doc/response.png, doc/rejection.png, doc/trim.png, doc/model_sweeps.png and doc/model_mismatch.png and the layout doc/layout_pole1.png. The model records (doc/model_sweeps.md, doc/model_mismatch.md and their plots) were made on revision 2296aab, whose model and circuit are those of this revision.
 
 ## Use
 
@@ -60,7 +60,7 @@ Two commands on a machine with the tools below:
     make run      # the filter at typical: the benches that have rows, side by side at tt, then a table
     make test     # the measurement code's tests, then the whole sign-off of every configuration (what CI runs)
 
-Both install the Python packages of requirements.txt first, draw pole 1 (`make layout`), compile the Verilog-A model (`make model`) and the trim register for ngspice (`make rtl`). `make run` runs the benches side by side (`RUN_JOBS`, 7 by default). `.ci/run` calls `make test`, which took 60 minutes on 8 cores from a clean clone of revision d15ce2f with an empty HOME, and 362 minutes of CPU time (the model bench, the trim register's flow and the four planted faults included). The same job took 111 minutes of CPU time on revision 52b71f5 in an earlier session on another machine, and 251 minutes on revision 833a6b9 of this one, so much of the rise is the machine. At 362 minutes a machine of 2 cores needs about 3 hours, over CI's 120 minutes; this stands in signoff/pending (ci_time).
+Both install the Python packages of requirements.txt first, draw pole 1 (`make layout`), compile the Verilog-A model (`make model`) and the trim register for ngspice (`make rtl`). `make run` runs the benches side by side (`RUN_JOBS`, 7 by default). `.ci/run` calls `make test`, which took 52 minutes on 8 cores from a clean clone of revision b5d85ae with an empty HOME, and 319 minutes of CPU time (user and system time of the whole job from /usr/bin/time, the model bench, the trim register's flow and the five planted faults included). The same job took 111 minutes of CPU time on revision 52b71f5 in an earlier session on another machine, and 251 minutes on revision 833a6b9 of this one, so much of the rise is the machine. At 319 minutes a machine of 2 cores needs about 2.7 hours, over CI's 120 minutes; this stands in signoff/pending (ci_time).
 
 Other targets, outside CI: `make crossings` (doc/crossings.md), `make im3-mismatch` (IM3 at slow with 10 mismatch samples, doc/im3_mismatch.md), `make mixer-current` (the ac bench at tt with the mixer current 20% low and high), `make mismatch-doc` (doc/mismatch.md from the last sign-off run), `make model-sweeps` (doc/model_sweeps.md), `make model-mismatch` (1000 model samples, doc/model_mismatch.md), `make plots`, `make layout-png`, `make flow` and `make rtl-test` (the trim register's flow and testbenches alone), and single benches as `make ac`, `make gm` and so on.
 
@@ -89,7 +89,7 @@ sky130A is expected under $PDK_ROOT. The layout script runs on $PYTHON_EXE where
 | model/ | The Verilog-A model of the cells, the CMFB amplifier's sense inputs and the receiver, and the model filter's netlist |
 | rtl/ | The trim register bif_trim, its testbench and reset test (rtl/tb/) and their runner |
 | flow/ | The trim register's OpenROAD flow: configuration, constraints, the script and its timing step |
-| tests/ | pytest tests of meas/, of the reset test against broken copies of the trim register, and of a short tran run from a copy of the tree at a path with capital letters, with their own inputs and patches in tests/cases/, and the planted faults in tests/faults/ |
+| tests/ | pytest tests of meas/, of the well load of the block decks, of the reset test against broken copies of the trim register, and of a short tran run from a copy of the tree at a path with capital letters, with their own inputs and patches in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | The configurations of the filter and of the drawn core, the locked limits and the pending list |
 | crossings/ | The configuration of the crossing runs and the script that records them |
 | doc/ | The datasheet, design notes, the design review, the headroom budget, the records of the runs outside CI and one note for each design failure |

@@ -9,7 +9,7 @@ Every figure names its source and the run that made it:
 - model: the Verilog-A model of doc/model.md, with its parameters from block runs at the same corner and code;
 - RTL and flow: Icarus, and the stock OpenROAD flow on sky130hd.
 
-"Sign-off run" is `signoff run signoff/bitimage_filter.toml` on revision d15ce2f, as CI runs it (README). Every bench that depends on the trim code first sweeps the 16 codes and takes the code whose peak lies nearest 2 MHz.
+"Sign-off run" is `signoff run signoff/bitimage_filter.toml` on revision b5d85ae, as CI runs it (README). Every bench that depends on the trim code first sweeps the 16 codes and takes the code whose peak lies nearest 2 MHz.
 
 ## Pins
 
@@ -63,8 +63,8 @@ From the sign-off run, extracted, after trim. The margin is the distance to the 
 | Image rejection of a 2 MHz tone after power-up, trim register in the run (main_tt) | at least 30 dB | 53.0 | | | 23.0 dB |
 | Worst phase margin of the six CMFB loops (cmfb_pm) | at least 45 deg | 63.4 | 72.5 | 62.3 | 17.3 deg |
 | Bias current after a fast and a slow supply ramp (startup) | at least 1 uA | 4.51 | 3.10 | 6.44 | 2.10 uA |
-| Model against transistors, centre frequency (model_fc) | at most 3 % | 0.13 | 0.55 | 1.63 | 1.37 % |
-| Model against transistors, passband gain (model_gain) | at most 0.5 dB | 0.08 | 0.07 | 0.20 | 0.30 dB |
+| Model against transistors, centre frequency (model_fc) | at most 3 % | 0.17 | 0.96 | 1.14 | 1.86 % |
+| Model against transistors, largest gain difference over 1.5 to 2.5 MHz (model_gain) | at most 0.5 dB | 0.25 | 0.32 | 0.25 | 0.18 dB |
 | Input-referred noise at 2 MHz (noise_stretch, stretch) | at most 5 pA/rtHz | 5.42 | 5.26 | 5.67 | -0.67 pA/rtHz (missed) |
 | Trim code picked | | 7 | 12 | 3 | |
 
@@ -101,20 +101,20 @@ Every folded source of node 1 is on its CMFB line, so a 20% change of the mixer'
 
 ## Well bias
 
-The cells' input and triode devices sit in an n-well on vnw, forward biased by about half their VSG: 0.55 V at slow, 0.48 V at tt and 0.35 V at fast (schematic, gm bench, well_forward_v). The current that the wells return through the well divider (well_ua, ac bench) is 0.21 uA at tt and 0.89 uA at fast in the sign-off run, and 0.79 to 1.20 uA at the 105 C crossings (`make crossings`), under 0.5% of the 235 uA supply current. The vertical PNP of the forward-biased source junctions, whose collector is the substrate, is not in the kit's pfet_01v8 model, so the substrate current has not been simulated.
+The cells' input and triode devices sit in an n-well on vnw, forward biased by about half their VSG: 0.55 V at slow, 0.45 V at tt and 0.27 V at fast (schematic, the gm deck of the model bench with the filter's well load, well_forward_v, sign-off run). The current that the wells return through the well divider (well_ua, ac bench) is 0.21 uA at tt and 0.89 uA at fast in the sign-off run, and 0.79 to 1.20 uA at the 105 C crossings (`make crossings`), under 0.5% of the 235 uA supply current. The vertical PNP of the forward-biased source junctions, whose collector is the substrate, is not in the kit's pfet_01v8 model, so the substrate current has not been simulated.
 
 ## Mismatch
 
 From the 30 fixed-seed samples at tt of the sign-off run (extracted, doc/mismatch.md), the worst image rejection at 2 MHz is 45.2 dB against the 30 dB row. Over 1.5 to 2.5 MHz the least of the samples is 39.7 dB, so the 40 dB of the nominal row irr_band is not held by every sample. The node common-mode offsets from vcm have a sigma of 6.4 mV over all six nodes and reach 26 mV.
 
-The model gives the distribution over 1000 fixed-seed samples at tt (`make model-mismatch`, doc/model_mismatch.md, histogram in doc/model_mismatch.png). That record and the model sweeps below were made on revision 5821894, with the narrower cell of the first drawn revision, and have not been made again for this one. The spread of the blocks comes from 30 samples of four cells and four MIM capacitors (schematic): 0.90% in g and 0.048% for a C1 half.
+The model gives the distribution over 1000 fixed-seed samples at tt (`make model-mismatch` on revision 2296aab, doc/model_mismatch.md, histogram in doc/model_mismatch.png). The spread of the blocks comes from 30 samples of four cells and four MIM capacitors at the code that tt trims to (schematic): 0.95% in g and 0.113% for a C1 half.
 
 | Model, 1000 samples at tt | Mean | Sigma | Worst | At least 30 / 36 / 40 dB |
 | --- | --- | --- | --- | --- |
-| Image rejection at 2 MHz | 49.5 dB | 1.94 dB | 42.6 dB | 100 / 100 / 100 % |
-| Least image rejection, 1.5 to 2.5 MHz | 44.0 dB | 1.26 dB | 38.2 dB | 100 / 100 / 99.5 % |
+| Image rejection at 2 MHz | 49.7 dB | 2.03 dB | 42.9 dB | 100 / 100 / 100 % |
+| Least image rejection, 1.5 to 2.5 MHz | 44.6 dB | 1.48 dB | 38.3 dB | 100 / 100 / 99.6 % |
 
-An I/Q error at the filter's input adds its own image. With 1% of gain error the model gives 45.4 dB at 2 MHz, with 1 degree of phase error 39.2 dB, and with both 38.4 dB, against 46.0, 41.2 and 40.0 dB from 20 log(2/e) (doc/model_mismatch.md).
+An I/Q error at the filter's input adds its own image. With 1% of gain error the model gives 44.9 dB at 2 MHz, with 1 degree of phase error 39.4 dB, and with both 38.4 dB, against 46.0, 41.2 and 40.0 dB from 20 log(2/e) (doc/model_mismatch.md).
 
 ## Noise
 
@@ -131,7 +131,7 @@ IM3 of two 100 mV tones at 1.95 and 2.05 MHz is -44.2 dBc at tt and -27.8 dBc at
 
 ## Trim
 
-The code scales the cell current geometrically, IB = 0.26 I0 4^(code/15), so each step moves g by 5 to 6% and the centre frequency by the same share. The DAC spans a current ratio of 3.84 to 3.98 with steps of 8.4 to 10.4% in IB (schematic, dac bench, doc/bias.md). The model's sweep over the codes (doc/model_sweeps.md) was made on revision 5821894 and has not been made again. doc/trim.png shows the centre frequency of the transistors against the code at tt (extracted, `make plots`).
+The code scales the cell current geometrically, IB = 0.26 I0 4^(code/15), so each step moves g by 5 to 6% and the centre frequency by the same share. The DAC spans a current ratio of 3.84 to 3.98 with steps of 8.4 to 10.4% in IB (schematic, dac bench, doc/bias.md). The model's sweep over the codes at tt, slow and fast is doc/model_sweeps.md (`make model-sweeps` on revision 2296aab). doc/trim.png shows the centre frequency of the transistors against the code at tt (extracted, `make plots`).
 
 At power-up the register resets to code 7, the code that tt trims to. The tran bench writes the trimmed code over the bus at 3.05 us, during the 5 us supply ramp. The register's outputs drive the pins through the kit's sky130_fd_sc_hd buf_1 on the ramping supply, so a high pin follows vdd and is within 10% of its final level from 4.5 us (write_settled_us; RTL in ngspice through d_cosim, tran bench of the sign-off run).
 
@@ -148,7 +148,7 @@ At power-up the register resets to code 7, the code that tt trims to. The tran b
 
 | Block | Figures | Source | Note |
 | --- | --- | --- | --- |
-| bif_gm | g 4.88 uS at IB 2.25 uA, phase 0.06 deg at 2 MHz, two-tone IM3 -58.8 dBc at tt (-66.8 dBc at slow) | schematic, gm bench (doc/headroom.md) | doc/gm_cell.md |
+| bif_gm | g 4.89 uS at IB 2.25 uA, phase 0.06 deg at 2 MHz, two-tone IM3 -57.1 dBc at tt (-65.5 dBc at slow) | schematic, the gm deck of the model bench with the filter's well load, sign-off run | doc/gm_cell.md |
 | bif_bias | I0 4.51 uA at tt, DAC range 3.89, steps 8.4 to 10.1% in IB at tt | schematic, startup and dac benches | doc/bias.md |
 | bif_cmfb | six loops, phase margin 62 to 72 deg over the corners and 52 to 87 deg over the crossings | extracted, cmfb bench; crossings | doc/failure_cmfb_loop.md |
 | bif_receiver | common-gate PMOS on each pin carrying the whole mixer current, 6.75 folded sources on the node 1 CMFB line | schematic | doc/failure_receiver_pin_sink.md |
@@ -158,6 +158,5 @@ At power-up the register resets to code 7, the code that tt trims to. The tran b
 
 - IM3 at slow misses its row (doc/headroom.md).
 - The noise misses its stretch goal at every corner.
-- The model records (doc/model_sweeps.md, doc/model_mismatch.md) are of the first drawn revision.
 - During the supply ramp the internal nodes rise towards vdd for a few microseconds, until the CMFB loops and their start-up followers take hold.
 - Poles 2 and 3, the bias and the receivers are not drawn, so their wiring is an estimate. Nodes 2 and 3 carry the extracted wiring of node 1 per unit column (425 and 378 fF a side), and C2 and C3 are sized with it.

@@ -27,7 +27,7 @@ model/bitimage_filter_model.sp holds the poles and the top with the same 44 unit
 
 A wire capacitor between a node's two sides stays across it. One from a side to any other net (vss, a bias line, the other channel's node) goes to ground, which is what the differential signal sees, since the other channel's node couples equally to both sides.
 
-The cells' input and triode devices sit in an n-well on vnw, which the bias holds through a high-ohmic divider. In the filter vnw carries the junction current of every cell, which lifts it: at fast the wells are forward biased by 0.27 V against 0.35 V with one cell on the line, and the cell's g is 1.6% lower (gm deck at code 3, revision 2296aab). Both block decks therefore carry benches/well_load.sp, which stands for the filter's cells that the deck does not hold, at rest, with widths, fingers and junctions scaled by their count (tests/test_well_load.py checks the scaling and the counts against ip/). With it the gm deck gives the forward bias of the whole filter to within 1 mV.
+The cells' input and triode devices sit in an n-well on vnw, which the bias holds through a high-ohmic divider. In the filter vnw carries the junction current of every cell, which lifts it. At fast, code 3, the wells are forward biased by 0.274 V in the filter (an operating point of the ac deck's circuit, revision ae77876) and by 0.350 V with one cell on the line, and the cell's g is 1.6% lower in the filter (gm deck of the model bench: 4.556 uS on revision ae77876, 4.483 uS with the well load on revision b5d85ae). Both block decks therefore carry benches/well_load.sp, which stands for the filter's cells that the deck does not hold, at rest, with widths, fingers and junctions scaled by their count (tests/test_well_load.py checks the scaling and the counts against ip/). With it the gm deck gives the forward bias of the whole filter to within 1 mV at tt and fast (0.448 and 0.274 V, against 0.448 and 0.275 V in the same operating points of the filter), and g to within 0.25% of the couplings of the transistors' nodes deck.
 
 The model leaves out what no block deck gives: couplings between different nodes through the wiring or a cell's gate-drain capacitance (only the forward g and its phase), the receiver's reverse transmission, and the junction areas of the drawn core, for which the block decks use those of the schematics. The nodes bench of the transistor filter, which the model no longer reads, shows what this leaves (see below).
 
@@ -43,7 +43,31 @@ The parameters go to model_parameters.json in the run's folder, from which the m
 
 ## Results
 
-RESULTS
+The model bench of the sign-off run of revision b5d85ae (`signoff run signoff/bitimage_filter.toml`, extracted pole 1):
+
+| Figure | tt | slow | fast |
+| --- | --- | --- | --- |
+| Trim code | 7 | 12 | 3 |
+| g, gm deck | 4.890 uS | 5.606 uS | 4.483 uS |
+| Phase of g, as tz | 85 ps | 101 ps | 83 ps |
+| Well forward bias, gm deck with the well load | 0.448 V | 0.545 V | 0.274 V |
+| g of the tenth-scale cell, and its lead as tz | 0.642 uS, 2.65 ns | 0.768 uS, 2.27 ns | 0.565 uS, 3.00 ns |
+| Receiver output, per pin | 1.19 uS, 417 fF | 1.69 uS, 594 fF | 0.95 uS, 344 fF |
+| CMFB sense inputs | 43 nS, 41 fF | 77 nS, 45 fF | 32 nS, 35 fF |
+| Node 1 / 2 / 3, model (node 3 with the 0.5 pF of the loads) | 1548 / 3074 / 1535 fF | 1819 / 3486 / 1680 fF | 1380 / 2749 / 1438 fF |
+| Node 1 / 2 / 3, nodes deck of the transistors | 1538 / 3076 / 1537 fF | 1820 / 3492 / 1686 fF | 1371 / 2752 / 1439 fF |
+| Centre frequency, transistors / model | 2.0063 / 2.0029 MHz | 1.9858 / 2.0049 MHz | 2.0291 / 2.0060 MHz |
+| Peak transimpedance, transistors / model | 99.65 / 99.87 dBohm | 97.95 / 98.15 dBohm | 100.59 / 100.77 dBohm |
+| Image rejection, 1.5 to 2.5 MHz, transistors / model | 46.7 / 47.1 dB | 45.7 / 45.9 dB | 46.2 / 46.7 dB |
+| fc_err_pct (at most 3 %) | 0.17 % | 0.96 % | 1.14 % |
+| gain_err_db, over 1.5 to 2.5 MHz (at most 0.5 dB) | 0.25 dB | 0.32 dB | 0.25 dB |
+| peak_err_db | 0.22 dB | 0.21 dB | 0.19 dB |
+
+The transistors' node capacitances are those of the nodes deck in the model bench of revision ae77876, the last that still ran it, on the same circuit and at the same codes. Every node of the model lies within 0.7% of the transistors', and the couplings within 0.25% of g. Node 1's conductance is 0.02 to 0.03 g below the transistors', most likely the receiver's output, which the blocks deck takes with no source network on the pins.
+
+The model's centre frequency stays within 2.003 to 2.006 MHz at the three corners while that of the transistors spreads from 1.986 to 2.029 MHz. The peak of this flat-topped response moves with any small tilt across the band, so fc_err_pct gives the larger share of the disagreement, and the gain over the band, which the row judges, agrees to 0.32 dB.
+
+Before the nodes were built from block decks (revision ae77876), the same bench gave 0.13 / 0.55 / 1.63 % and, at the peak alone, 0.08 / 0.07 / 0.20 dB, with every node fitted to the transistors' own diagonal.
 
 ## Tests
 
