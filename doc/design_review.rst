@@ -526,7 +526,8 @@ is the one that the README names.
      - [[fault]] model_c2_read (tests/faults/model_c2_read.patch): the model reads each half of C2 from the
        blocks deck's C3 capacitor.
      - Fault check of the sign-off run, where the fault named row model_fc: caught at fast only (3.84%),
-       while gain_err_db was 6.7 to 7.6 dB at every corner. The fault now names row model_gain.
+       while gain_err_db was 6.7 to 7.6 dB at every corner. The fault now names row model_gain, and the
+       fault check of revision 79f1fcc catches it there at all three corners (6.67 to 7.55 dB).
    * - 61
      - The model's mismatch spread was taken at code 7 while tt trimmed to 8.
      - minor

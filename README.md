@@ -60,7 +60,7 @@ Two commands on a machine with the tools below:
     make run      # the filter at typical: the benches that have rows, side by side at tt, then a table
     make test     # the measurement code's tests, then the whole sign-off of every configuration (what CI runs)
 
-Both install the Python packages of requirements.txt first, draw pole 1 (`make layout`), compile the Verilog-A model (`make model`) and the trim register for ngspice (`make rtl`). `make run` runs the benches side by side (`RUN_JOBS`, 7 by default). `.ci/run` calls `make test`, which took 52 minutes on 8 cores from a clean clone of revision b5d85ae with an empty HOME, and 319 minutes of CPU time (user and system time of the whole job from /usr/bin/time, the model bench, the trim register's flow and the five planted faults included). The same job took 111 minutes of CPU time on revision 52b71f5 in an earlier session on another machine, and 251 minutes on revision 833a6b9 of this one, so much of the rise is the machine. At 319 minutes a machine of 2 cores needs about 2.7 hours, over CI's 120 minutes; this stands in signoff/pending (ci_time).
+Both install the Python packages of requirements.txt first, draw pole 1 (`make layout`), compile the Verilog-A model (`make model`) and the trim register for ngspice (`make rtl`). `make run` runs the benches side by side (`RUN_JOBS`, 7 by default). `.ci/run` calls `make test`, which took 49 minutes on 8 cores from a clean clone of revision 79f1fcc with an empty HOME, and 293 minutes of CPU time (user and system time of the whole job from /usr/bin/time, the model bench, the trim register's flow and the five planted faults included). The same job took 111 minutes of CPU time on revision 52b71f5 in an earlier session on another machine, 251 minutes on revision 833a6b9 of this one and 319 minutes on revision b5d85ae, so much of the rise is the machine. At 293 minutes a machine of 2 cores needs about 2.5 hours, over CI's 120 minutes; this stands in signoff/pending (ci_time).
 
 Other targets, outside CI: `make crossings` (doc/crossings.md), `make im3-mismatch` (IM3 at slow with 10 mismatch samples, doc/im3_mismatch.md), `make mixer-current` (the ac bench at tt with the mixer current 20% low and high), `make mismatch-doc` (doc/mismatch.md from the last sign-off run), `make model-sweeps` (doc/model_sweeps.md), `make model-mismatch` (1000 model samples, doc/model_mismatch.md), `make plots`, `make layout-png`, `make flow` and `make rtl-test` (the trim register's flow and testbenches alone), and single benches as `make ac`, `make gm` and so on.
 
