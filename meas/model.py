@@ -72,13 +72,17 @@ def phase_times(phases):
     return (tau, 0.0) if tau >= 0 else (0.0, -tau)
 
 
+# the output conductance at 2 MHz: the gm deck also prints one at 1 kHz (gout_ns), the blocks deck only this
+GOUT_FIGURE = {"": "gout_2m_ns", "damp_": "damp_gout_ns"}
+
+
 def cell_parameters(values, prefix=""):
     """Model parameters of a cell from the figures of its deck: the unit cell's from the gm deck, the
     tenth-scale cell's (prefix damp_) from the blocks deck. Output figures are taken at 2 MHz."""
     g = values[f"{prefix}g_us"]
     if g <= 0:
         raise MeasureError(f"{prefix}g of {g} uS is not positive")
-    gout = values[f"{prefix}gout_2m_ns" if f"{prefix}gout_2m_ns" in values else f"{prefix}gout_ns"]
+    gout = values[GOUT_FIGURE[prefix]]
     tz, tp = phase_times({frequency: values[f"{prefix}{name}"] for name, frequency in PHASES.items()})
     cell = {"g": g * 1e-6, "gout": gout * 1e-9, "cout": values[f"{prefix}cout_ff"] * 1e-15,
             "cin": values[f"{prefix}cin_ff"] * 1e-15, "tz": tz, "tp": tp}
