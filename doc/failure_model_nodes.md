@@ -2,7 +2,7 @@
 
 ## What failed
 
-The model's rows could not fail for a wrong block figure. Each node's capacitance and loss were the transistor filter's own nodes-deck diagonal at 2 MHz less what the model's cells and MIM capacitors put there, so the MIM capacitance, the cells' gout and cin cancelled. With c_mim fixed at 100 fF the model rows were unchanged (0.138 / 0.209 / 1.571 % on revision 5821894). The gain row compared the peak alone, so at fast the model could be 1.77 dB off at 2.5 MHz and still meet it.
+The model's rows could not fail for a wrong block figure. Each node's capacitance and loss were the transistor filter's own nodes-deck diagonal at 2 MHz less what the model's cells and MIM capacitors put there, so the MIM capacitance, the cells' gout and cin cancelled. A review reported that with c_mim fixed at 100 fF the model rows were unchanged (0.138 / 0.209 / 1.571 %); that run was not repeated here. The gain row compared the peak alone, so at fast the model could be 1.77 dB off at 2.5 MHz and still meet it.
 
 ## Cause
 
