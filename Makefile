@@ -31,16 +31,17 @@ signoff: layout model rtl
 $(BENCHES): layout model rtl
 	signoff sim $(CONFIG) $@ --corner tt --samples 0
 
-# Crossings of the specification's ranges, outside CI, at most 3 ngspice runs at once. Every run is
+# Crossings of the specification's ranges, outside CI, CROSSING_JOBS ngspice runs at once (3 by default). Every run is
 # recorded in doc/crossings.md, failures too, and any failure fails the target once the file is written.
 CROSSINGS := crossings/crossings.toml
-CROSSING_CORNERS := ss_cold_rc_low,ff_hot_rc_high,ff_hot_rc_low,ss_cold_high_vdd_rc_high,sf_cold_rc_high,fs_cold_rc_high,sf_hot_rc_high,fs_hot_rc_high,tt_rc_high,tt_rc_low
+CROSSING_JOBS ?= 3
+CROSSING_CORNERS := ss_cold_rc_low,ff_hot_rc_high,ff_hot_rc_low,ss_cold_high_vdd_rc_high,sf_cold_rc_high,fs_cold_rc_high,sf_hot_rc_high,fs_hot_rc_high,tt_rc_high,tt_rc_low,tt_low_vdd_rc_low
 
 crossings: deps layout
 	mkdir -p build/crossings
-	-signoff sim $(CROSSINGS) gm dac cmfb startup ac --corner $(CROSSING_CORNERS) --samples 0 -j 3 \
+	-signoff sim $(CROSSINGS) gm dac cmfb startup ac --corner $(CROSSING_CORNERS) --samples 0 -j $(CROSSING_JOBS) \
 		--out build/crossings/benches > build/crossings/benches.log 2>&1
-	-signoff sim $(CROSSINGS) ac_code --corner $(CROSSING_CORNERS) --at code=0,7,15 --samples 0 -j 3 \
+	-signoff sim $(CROSSINGS) ac_code --corner $(CROSSING_CORNERS) --at code=0,7,15 --samples 0 -j $(CROSSING_JOBS) \
 		--out build/crossings/codes > build/crossings/codes.log 2>&1
 	python3 crossings/report.py
 
