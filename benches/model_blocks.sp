@@ -79,12 +79,12 @@ vmim4 m4 0 dc 0 ac 1
 vmim5 m5 0 dc 0 ac 1
 vmim6 m6 0 dc 0 ac 1
 vmim7 m7 0 dc 0 ac 1
-xmim1 m1 0 sky130_fd_pr__cap_mim_m3_1 w=5.31 l=5.31
-xmim2 m2 0 sky130_fd_pr__cap_mim_m3_1 w=5.31 l=5.31
-xmim3 m3 0 sky130_fd_pr__cap_mim_m3_1 w=5.31 l=5.31
-xmim4 m4 0 sky130_fd_pr__cap_mim_m3_1 w=5.31 l=5.31
-xmim5 m5 0 sky130_fd_pr__cap_mim_m3_1 w=18.98 l=18.98
-xmim6 m6 0 sky130_fd_pr__cap_mim_m3_1 w=8.30 l=8.30
+xmim1 m1 0 sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97
+xmim2 m2 0 sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97
+xmim3 m3 0 sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97
+xmim4 m4 0 sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97
+xmim5 m5 0 sky130_fd_pr__cap_mim_m3_1 w=19.82 l=19.82
+xmim6 m6 0 sky130_fd_pr__cap_mim_m3_1 w=8.75 l=8.75
 xmim7 m7 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 
 .control

@@ -35,14 +35,15 @@ xcmfb_q n1qp n1qn vcm cmfb_q vbp vnw vdd vss bif_cmfb
 
 * INTEGRATING CAPACITORS
 * Sized from the nodes bench with the extracted core, with every device and wire counted. The drawn node 1
-* lines, the receivers and the loads hold most of C1, and their drain charge makes C1 grow against C2/2 as
-* the supply falls (0.972 of C2/2 at 1.98 V, 1.017 at 1.62 V), so C1 is set to 0.985 of C2/2 at tt, the
-* middle of that range. Set to C2/2 at tt, the passband tilted at 1.62 V and R and C low.
+* lines, the receivers and the loads hold most of C1. Their drain charge makes C1 grow against C2/2 as the
+* supply falls (0.951 of C2/2 at 1.98 V, 0.998 at 1.62 V at tt), and so does the fixed share of C1 with R
+* and C low. C1 is therefore 0.964 of C2/2 at tt. At C2/2 the peak fell below the band middle at 1.62 V
+* with R and C low, and att_3m missed there.
 * C1 is split in two halves of opposite orientation so that each side sees one top and one bottom plate.
-xcap_i1a n1ip n1in sky130_fd_pr__cap_mim_m3_1 w=5.31 l=5.31
-xcap_i1b n1in n1ip sky130_fd_pr__cap_mim_m3_1 w=5.31 l=5.31
-xcap_q1a n1qp n1qn sky130_fd_pr__cap_mim_m3_1 w=5.31 l=5.31
-xcap_q1b n1qn n1qp sky130_fd_pr__cap_mim_m3_1 w=5.31 l=5.31
+xcap_i1a n1ip n1in sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97
+xcap_i1b n1in n1ip sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97
+xcap_q1a n1qp n1qn sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97
+xcap_q1b n1qn n1qp sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97
 
 * COMMON-MODE BALLAST
 * 1 pF to vss on each side matches the output load of node 3, so every CMFB loop sees the same load.

@@ -40,11 +40,12 @@ xcmfb_i n2ip n2in vcm cmfb_i vbp vnw vdd vss bif_cmfb
 xcmfb_q n2qp n2qn vcm cmfb_q vbp vnw vdd vss bif_cmfb
 
 * INTEGRATING CAPACITORS
-* Sized from the nodes bench, so that with every device and wire counted C1 = C3 = C2/2 at tt.
-xcap_i2a n2ip n2in sky130_fd_pr__cap_mim_m3_1 w=18.98 l=18.98
-xcap_i2b n2in n2ip sky130_fd_pr__cap_mim_m3_1 w=18.98 l=18.98
-xcap_q2a n2qp n2qn sky130_fd_pr__cap_mim_m3_1 w=18.98 l=18.98
-xcap_q2b n2qn n2qp sky130_fd_pr__cap_mim_m3_1 w=18.98 l=18.98
+* Sized from the nodes bench with every device and wire counted. C2/2 is 1.037 C1 and 1.023 C3 at tt, so
+* that neither ratio passes 1 by much at low supply or with R and C low (bif_pole1, bif_pole3).
+xcap_i2a n2ip n2in sky130_fd_pr__cap_mim_m3_1 w=19.82 l=19.82
+xcap_i2b n2in n2ip sky130_fd_pr__cap_mim_m3_1 w=19.82 l=19.82
+xcap_q2a n2qp n2qn sky130_fd_pr__cap_mim_m3_1 w=19.82 l=19.82
+xcap_q2b n2qn n2qp sky130_fd_pr__cap_mim_m3_1 w=19.82 l=19.82
 
 * COMMON-MODE BALLAST
 xcm_ip n2ip vss sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36

@@ -34,12 +34,13 @@ xcmfb_i n3ip n3in vcm cmfb_i vbp vnw vdd vss bif_cmfb
 xcmfb_q n3qp n3qn vcm cmfb_q vbp vnw vdd vss bif_cmfb
 
 * INTEGRATING CAPACITORS
-* Sized from the nodes bench, so that with every device and wire counted C1 = C3 = C2/2 at tt.
-* The 1 pF output loads to ground count as 0.5 pF of C3, so no ballast is placed here.
-xcap_i3a n3ip n3in sky130_fd_pr__cap_mim_m3_1 w=8.30 l=8.30
-xcap_i3b n3in n3ip sky130_fd_pr__cap_mim_m3_1 w=8.30 l=8.30
-xcap_q3a n3qp n3qn sky130_fd_pr__cap_mim_m3_1 w=8.30 l=8.30
-xcap_q3b n3qn n3qp sky130_fd_pr__cap_mim_m3_1 w=8.30 l=8.30
+* Sized from the nodes bench with every device and wire counted. The 1 pF output loads to ground count
+* as 0.5 pF of C3, so no ballast is placed here. They do not follow the MIM corner, so C3 grows against
+* C2/2 with R and C low, and C3 is 0.978 of C2/2 at tt.
+xcap_i3a n3ip n3in sky130_fd_pr__cap_mim_m3_1 w=8.75 l=8.75
+xcap_i3b n3in n3ip sky130_fd_pr__cap_mim_m3_1 w=8.75 l=8.75
+xcap_q3a n3qp n3qn sky130_fd_pr__cap_mim_m3_1 w=8.75 l=8.75
+xcap_q3b n3qn n3qp sky130_fd_pr__cap_mim_m3_1 w=8.75 l=8.75
 
 * WIRE LOAD ESTIMATES
 * Node 3 spans the same 16 unit columns as node 1, so it carries node 1's extracted wiring: 378 fF a
