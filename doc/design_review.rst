@@ -558,3 +558,8 @@ is the one that the README names.
      - tests/test_tran_clone.py runs the tran deck for 3.2 us from a copy of the tree at a path ending in
        Clone and reads the reset and the written code on the pins. tran bench of the sign-off run: main_tt
        53.0 dB.
+   * - 65
+     - att_3m 11.94 dB at ff, 1.62 V, 105 C, R and C low: C1 and C3 grew against C2/2.
+     - serious
+     - Folded sources 48/6; C1 and C3 below C2/2 at tt (doc/failure_passband_tilt.md).
+     - Row att_3m_fast_low_vdd, sign-off run of c6dc9c0: 17.8 dB.

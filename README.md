@@ -14,44 +14,47 @@ Each path is a leapfrog third-order Butterworth lowpass (0.5 MHz cutoff), shifte
 
 ## Results
 
-From `signoff run signoff/bitimage_filter.toml` on revision b5d85ae (the circuit and model of this revision, the run that CI repeats), after trim. Each bench whose figure depends on the trim code first sweeps the 16 codes and takes the one whose peak lies nearest 2 MHz. Pole 1 is drawn as a common-centroid core. "Extracted" is the whole filter with the extracted pole 1 core (Magic, capacitance only) and the other blocks as schematics with junction areas and estimated wire loads; the wire loads of nodes 2 and 3 are node 1's extracted wiring per unit column. signoff's status lines say "on the schematic" for this configuration of kind models, but its netlist folder holds the extracted bif_pole1.
+From `signoff run signoff/bitimage_filter.toml` on revision c6dc9c0 (the circuit and model of this revision, the run that CI repeats), after trim. Each bench whose figure depends on the trim code first sweeps the 16 codes and takes the one whose peak lies nearest 2 MHz. Pole 1 is drawn as a common-centroid core. "Extracted" is the whole filter with the extracted pole 1 core (Magic, capacitance only) and the other blocks as schematics with junction areas and estimated wire loads; the wire loads of nodes 2 and 3 are node 1's extracted wiring per unit column. signoff's status lines say "on the schematic" for this configuration of kind models, but its netlist folder holds the extracted bif_pole1.
 
 | Row | Limit | tt | slow | fast | Source |
 | --- | --- | --- | --- | --- | --- |
-| Centre frequency (fc) | 1.9 to 2.1 MHz | 2.006 | 1.986 | 2.029 | extracted |
-| Image rejection, 1.5 to 2.5 MHz (irr_band) | at least 40 dB | 46.7 | 45.7 | 46.2 | extracted |
-| Image rejection at 2 MHz, worst of 30 samples (irr_mismatch) | at least 30 dB | 45.2 | | | extracted |
-| Gain at 2 MHz less gain at 3 MHz (att_3m) | at least 12 dB | 16.6 | 15.6 | 15.7 | extracted |
-| Peak transimpedance (main_gain) | 94 to 106 dBohm | 99.6 | 97.9 | 100.6 | extracted |
-| IM3, two 100 mV tones at 1.95 and 2.05 MHz (im3) | at most -35 dBc | -44.2 | -27.8 (open) | | extracted |
+| Centre frequency (fc) | 1.9 to 2.1 MHz | 2.011 | 1.958 | 2.019 | extracted |
+| Image rejection, 1.5 to 2.5 MHz (irr_band) | at least 40 dB | 48.0 | 46.8 | 47.5 | extracted |
+| Image rejection at 2 MHz, worst of 30 samples (irr_mismatch) | at least 30 dB | 43.5 | | | extracted |
+| Gain at 2 MHz less gain at 3 MHz (att_3m) | at least 12 dB | 18.4 | 17.1 | 17.7 | extracted |
+| The same at ff, 1.62 V, 105 C, R and C low (att_3m_fast_low_vdd, own row) | at least 12 dB | | | 17.8 | extracted |
+| Peak transimpedance (main_gain) | 94 to 106 dBohm | 99.6 | 97.8 | 100.6 | extracted |
+| IM3, two 100 mV tones at 1.95 and 2.05 MHz (im3) | at most -35 dBc | -44.9 | -28.4 (open) | | extracted |
 | Supply current, 1.8 V, 27 C, at the code tt trims to (idd) | at most 450 uA | 235 | | | extracted |
-| Image rejection from a power-up transient, trim register in the run (main_tt) | at least 30 dB | 53.0 | | | extracted |
-| Worst CMFB phase margin of six loops (cmfb_pm) | at least 45 deg | 63.4 | 72.5 | 62.3 | extracted |
+| Image rejection from a power-up transient, trim register in the run (main_tt) | at least 30 dB | 53.3 | | | extracted |
+| Worst CMFB phase margin of six loops (cmfb_pm) | at least 45 deg | 63.3 | 72.4 | 62.3 | extracted |
 | Bias current after a fast and a slow ramp (startup) | at least 1 uA | 4.51 | 3.10 | 6.44 | schematic (bif_bias) |
-| Verilog-A model against the transistors, centre frequency (model_fc) | at most 3 % | 0.17 | 0.96 | 1.14 | model against extracted |
-| Verilog-A model against the transistors, largest gain difference over 1.5 to 2.5 MHz (model_gain) | at most 0.5 dB | 0.25 | 0.32 | 0.25 | model against extracted |
+| Verilog-A model against the transistors, centre frequency (model_fc) | at most 3 % | 0.61 | 1.91 | 0.69 | model against extracted |
+| Verilog-A model against the transistors, largest gain difference over 1.5 to 2.5 MHz (model_gain) | at most 0.5 dB | 0.33 | 0.43 | 0.28 | model against extracted |
 | Trim register testbench, failed checks (logic_bench) | 0 | 0 | | | RTL |
 | Trim register, unknown outputs after reset (logic_reset) | 0 | 0 | | | RTL |
 | Trim register routed on sky130hd, worst slack at slow and fast (flow_slack) | at least 0 ns | 0.141 | | | flow |
 | Trim register, routing violations (flow_violations) | 0 | 0 | | | flow |
-| Input-referred noise at 2 MHz, one input pair (noise_stretch, stretch) | at most 5 pA/rtHz | 5.42 | 5.26 | 5.67 | extracted |
+| Input-referred noise at 2 MHz, one input pair (noise_stretch, stretch) | at most 5 pA/rtHz | 5.48 | 5.26 | 5.69 | extracted |
 | Largest I/Q centroid offset of a matched group of pole 1 (balance_centroid, own row) | at most 0.1 um | 0 | | | layout (GDS) |
-| I/Q difference of node 1's wiring capacitance (balance_node1, own row) | at most 0.1 % | 0.030 | | | extracted pole 1 |
-| Largest difference of a signal-to-bias coupling from its I/Q mirror (balance_coupling, own row) | at most 1 fF | 0.76 | | | extracted pole 1 |
-| Trim code picked | | 7 | 12 | 3 | extracted |
-| Peak less the middle of the -3 dB band | | -16 kHz | -54 kHz | -24 kHz | extracted |
+| I/Q difference of node 1's wiring capacitance (balance_node1, own row) | at most 0.1 % | 0.031 | | | extracted pole 1 |
+| Largest difference of a signal-to-bias coupling from its I/Q mirror (balance_coupling, own row) | at most 1 fF | 0.75 | | | extracted pole 1 |
+| Trim code picked | | 7 | 12 | 3 (5 at 1.62 V) | extracted |
+| Peak less the middle of the -3 dB band | | +49 kHz | -28 kHz | +28 kHz (-33 kHz at 1.62 V) | extracted |
 
-`signoff run signoff/bif_pole1.toml` judges the drawn core alone: zero DRC errors in KLayout's kit deck and in Magic's full rules, an LVS match (176 devices, 17 ports), and irr_band on the extracted core in the full circuit at tt, slow and fast (doc/layout_pole1.md). It ends in SIGNOFF PASS. The balance bench of signoff/bitimage_filter.toml reads the centroid of every matched I and Q group of pole 1 from the built GDS and the node 1 and coupling capacitances from the extracted netlist, for the three own rows above.
+`signoff run signoff/bif_pole1.toml` judges the drawn core alone: zero DRC errors in KLayout's kit deck and in Magic's full rules, an LVS match (176 devices, 17 ports), and irr_band on the extracted core in the full circuit at tt, slow and fast (doc/layout_pole1.md). It ends in SIGNOFF PASS. signoff/bif_pole2.toml and signoff/bif_pole3.toml hold the locked row of each undrawn pole (irr_band) to that pole's schematic, with its estimated wire loads, in the full circuit with pole 1 extracted. Both rows stand in signoff/pending until the poles are drawn, so those runs end in SIGNOFF OPEN. The balance bench of signoff/bitimage_filter.toml reads the centroid of every matched I and Q group of pole 1 from the built GDS and the node 1 and coupling capacitances from the extracted netlist, for the three own rows above.
+
+Row att_3m_fast_low_vdd is the project's own. It judges att_3m at the crossing of ff, 1.62 V and 105 C with R and C low, where low supply and low capacitance tilt the passband the same way (doc/failure_passband_tilt.md).
 
 The model rows compare the Verilog-A model (model/, doc/model.md) against the extracted filter. Every node of the model is built from block runs at the same corner and code (the cells, the CMFB amplifiers' sense inputs, the receivers, the MIM capacitors) and from the sections' wiring, with nothing taken from the whole filter. The logic rows come from Icarus (rtl/tb/) and from the stock OpenROAD flow (flow/), which have no corners. The trim register runs in Icarus through ngspice's d_cosim in the power-up transient of main_tt, resets to code 7 and is written with the trimmed code during the supply ramp.
 
 Five planted faults ([[fault]] entries, tests/faults/) show that the sign-off catches a slip in the bias start-up (row startup), in a coupling cell (row model_gain), in the model's read of a block (row model_gain), in the layout of pole 1 (LVS) and in the trim register (row logic_bench).
 
-IM3 at slow misses its row (-27.8 dBc against -35 dBc) after three recorded attempts on the wider cell of this revision (doc/headroom.md). It is listed in signoff/pending, so the run of signoff/bitimage_filter.toml ends in SIGNOFF OPEN. Only a final line of SIGNOFF PASS is signed off.
+IM3 at slow misses its row (-28.4 dBc against -35 dBc) after three recorded attempts on the wider cell of this revision (doc/headroom.md). It is listed in signoff/pending, so the run of signoff/bitimage_filter.toml ends in SIGNOFF OPEN. Only a final line of SIGNOFF PASS is signed off.
 
-The crossings of the specification's ranges are recorded in doc/crossings.md (`make crossings`, outside CI, on the schematic of every block, run on the circuit of revision 52b71f5 with the earlier pole 1 floorplan and the earlier wire loads of nodes 2 and 3; it has not been run again on this revision). On revision ae77876 the ac and cmfb benches were run again at fs -40 C, ff 105 C and sf 105 C, all at 1.62 V with R and C high (`signoff sim crossings/crossings.toml ac cmfb --corner fs_cold_rc_high,ff_hot_rc_high,sf_hot_rc_high --samples 0`): every row met, at code 12 in each. Every row that those runs measure is met at all ten crossings, among them sf and fs at 1.62 V, -40 C and 105 C with R and C high, and the trim picks codes 4 to 13 there, so no corner or crossing reaches an end of the range.
+The crossings of the specification's ranges are recorded in doc/crossings.md (`make crossings`, outside CI, run on the circuit of revision c6dc9c0 with pole 1 extracted): the blocks' shortest benches and the ac bench after trim at eleven crossings, among them sf and fs at 1.62 V, -40 C and 105 C with R and C high, ss and ff at 1.62 V with R and C low, and tt at 1.62 V with R and C low. Every row that those runs measure is met at all eleven. The least margins are 13.8 dB of att_3m and 44.6 dB of image rejection at ss, 1.62 V, -40 C with R and C low, and 49.0 degrees of CMFB phase margin at ss, 1.98 V, -40 C with R and C high. The trim picks codes 4 to 13 there, so no corner or crossing reaches an end of the range. Of the runs at the fixed codes 0, 7 and 15, one fails: at tt with R and C low, code 15 puts the band above the 4 MHz sweep, so its -3 dB band cannot be measured (that corner trims to code 4).
 
-The datasheet is doc/datasheet.md, with its curves doc/response.png, doc/rejection.png, doc/trim.png, doc/model_sweeps.png and doc/model_mismatch.png and the layout doc/layout_pole1.png. The model records (doc/model_sweeps.md, doc/model_mismatch.md and their plots) were made on revision 2296aab, whose model and circuit are those of this revision.
+The datasheet is doc/datasheet.md, with its curves doc/response.png, doc/rejection.png, doc/trim.png, doc/model_sweeps.png and doc/model_mismatch.png and the layout doc/layout_pole1.png. The model records (doc/model_sweeps.md, doc/model_mismatch.md and their plots) were made on revision 2296aab, before the receivers' folded sources and the integrating capacitors were changed (doc/failure_passband_tilt.md), and have not been made again on this circuit.
 
 ## Use
 
@@ -62,7 +65,7 @@ Two commands on a machine with the tools below:
 
 Both install the Python packages of requirements.txt first, draw pole 1 (`make layout`), compile the Verilog-A model (`make model`) and the trim register for ngspice (`make rtl`). `make run` runs the benches side by side (`RUN_JOBS`, 7 by default). `.ci/run` calls `make test`, which took 49 minutes on 8 cores from a clean clone of revision 79f1fcc with an empty HOME, and 293 minutes of CPU time (user and system time of the whole job from /usr/bin/time, the model bench, the trim register's flow and the five planted faults included). The same job took 111 minutes of CPU time on revision 52b71f5 in an earlier session on another machine, 251 minutes on revision 833a6b9 of this one and 319 minutes on revision b5d85ae, so much of the rise is the machine. At 293 minutes a machine of 2 cores needs about 2.5 hours, over CI's 120 minutes; this stands in signoff/pending (ci_time).
 
-Other targets, outside CI: `make crossings` (doc/crossings.md), `make im3-mismatch` (IM3 at slow with 10 mismatch samples, doc/im3_mismatch.md), `make mixer-current` (the ac bench at tt with the mixer current 20% low and high), `make mismatch-doc` (doc/mismatch.md from the last sign-off run), `make model-sweeps` (doc/model_sweeps.md), `make model-mismatch` (1000 model samples, doc/model_mismatch.md), `make plots`, `make layout-png`, `make flow` and `make rtl-test` (the trim register's flow and testbenches alone), and single benches as `make ac`, `make gm` and so on.
+Other targets, outside CI: `make crossings` (doc/crossings.md, CROSSING_JOBS runs at once, 3 by default), `make im3-mismatch` (IM3 at slow with 10 mismatch samples, doc/im3_mismatch.md), `make mixer-current` (the ac bench at tt with the mixer current 20% low and high), `make mismatch-doc` (doc/mismatch.md from the last sign-off run), `make model-sweeps` (doc/model_sweeps.md), `make model-mismatch` (1000 model samples, doc/model_mismatch.md), `make plots`, `make layout-png`, `make flow` and `make rtl-test` (the trim register's flow and testbenches alone), and single benches as `make ac`, `make gm` and so on.
 
 ## Tools
 

@@ -76,15 +76,15 @@ The ports are in the schematic's order:
 
 ## Results
 
-From `signoff run signoff/bif_pole1.toml` in the CI run of revision d15ce2f (KLayout's kit deck with front end, back end and grid checks, Magic's full rules, Magic extraction with netgen, and the ac bench at each corner on the extracted core in the full circuit), with the GDS of `make layout`:
+From `signoff run signoff/bif_pole1.toml` on revision c6dc9c0 (KLayout's kit deck with front end, back end and grid checks, Magic's full rules, Magic extraction with netgen, and the ac bench at each corner on the extracted core in the full circuit), with the GDS of `make layout`:
 
 | Check | Result |
 | --- | --- |
-| Core size | 659.3 um by 307.2 um, 202,514 um2, the substrate ring included |
+| Core size | 659.3 um by 310.3 um, 204,545 um2, the substrate ring included |
 | DRC, KLayout sky130A_mr.drc | 0 errors |
 | DRC, Magic drc(full) | 0 errors |
 | LVS, netgen | 176 devices and 17 ports match |
-| Extraction | capacitance only, 7978 fF of wiring |
+| Extraction | capacitance only, 7982 fF of wiring |
 | Planted fault c1_lane | caught by LVS (6 MIM capacitors in the layout, 8 in the schematic) |
 | Verdict | SIGNOFF PASS |
 
@@ -92,7 +92,7 @@ Image rejection over 1.5 to 2.5 MHz (irr_band, at least 40 dB), extracted core i
 
 | Corner | tt | slow | fast |
 | --- | --- | --- | --- |
-| irr_band | 46.7 dB | 45.7 dB | 46.2 dB |
+| irr_band | 48.0 dB | 46.8 dB | 47.5 dB |
 | Trim code | 7 | 12 | 3 |
 | Centre frequency | 2.006 MHz | 1.986 MHz | 2.029 MHz |
 | Gain at 2 MHz less gain at 3 MHz | 16.6 dB | 15.6 dB | 15.7 dB |

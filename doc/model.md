@@ -43,7 +43,7 @@ The parameters go to model_parameters.json in the run's folder, from which the m
 
 ## Results
 
-The model bench of the sign-off run of revision b5d85ae (`signoff run signoff/bitimage_filter.toml`, extracted pole 1):
+The model bench of the sign-off run of revision c6dc9c0 (`signoff run signoff/bitimage_filter.toml`, extracted pole 1):
 
 | Figure | tt | slow | fast |
 | --- | --- | --- | --- |
@@ -52,27 +52,27 @@ The model bench of the sign-off run of revision b5d85ae (`signoff run signoff/bi
 | Phase of g, as tz | 85 ps | 101 ps | 83 ps |
 | Well forward bias, gm deck with the well load | 0.448 V | 0.545 V | 0.274 V |
 | g of the tenth-scale cell, and its lead as tz | 0.642 uS, 2.65 ns | 0.768 uS, 2.27 ns | 0.565 uS, 3.00 ns |
-| Receiver output, per pin | 1.19 uS, 417 fF | 1.69 uS, 594 fF | 0.95 uS, 344 fF |
+| Receiver output, per pin | 1.18 uS, 299 fF | 1.65 uS, 403 fF | 0.95 uS, 252 fF |
 | CMFB sense inputs | 43 nS, 41 fF | 77 nS, 45 fF | 32 nS, 35 fF |
-| Node 1 / 2 / 3, model (node 3 with the 0.5 pF of the loads) | 1548 / 3074 / 1535 fF | 1819 / 3486 / 1680 fF | 1380 / 2749 / 1438 fF |
-| Node 1 / 2 / 3, nodes deck of the transistors | 1538 / 3076 / 1537 fF | 1820 / 3492 / 1686 fF | 1371 / 2752 / 1439 fF |
-| Centre frequency, transistors / model | 2.0063 / 2.0029 MHz | 1.9858 / 2.0049 MHz | 2.0291 / 2.0060 MHz |
-| Peak transimpedance, transistors / model | 99.65 / 99.87 dBohm | 97.95 / 98.15 dBohm | 100.59 / 100.77 dBohm |
-| Image rejection, 1.5 to 2.5 MHz, transistors / model | 46.7 / 47.1 dB | 45.7 / 45.9 dB | 46.2 / 46.7 dB |
-| fc_err_pct (at most 3 %) | 0.17 % | 0.96 % | 1.14 % |
-| gain_err_db, over 1.5 to 2.5 MHz (at most 0.5 dB) | 0.25 dB | 0.32 dB | 0.25 dB |
-| peak_err_db | 0.22 dB | 0.21 dB | 0.19 dB |
+| Node 1 / 2 / 3, model (node 3 with the 0.5 pF of the loads) | 1556 / 3205 / 1566 fF | 1799 / 3633 / 1715 fF | 1392 / 2866 / 1465 fF |
+| Node 1 / 2 / 3, nodes deck of the transistors | 1546 / 3207 / 1568 fF | 1799 / 3639 / 1721 fF | 1383 / 2868 / 1467 fF |
+| Centre frequency, transistors / model | 2.0107 / 1.9986 MHz | 1.9577 / 1.9951 MHz | 2.0186 / 2.0047 MHz |
+| Peak transimpedance, transistors / model | 99.56 / 99.84 dBohm | 97.83 / 98.11 dBohm | 100.58 / 100.80 dBohm |
+| Image rejection, 1.5 to 2.5 MHz, transistors / model | 48.0 / 48.4 dB | 46.8 / 47.1 dB | 47.5 / 48.0 dB |
+| fc_err_pct (at most 3 %) | 0.61 % | 1.91 % | 0.69 % |
+| gain_err_db, over 1.5 to 2.5 MHz (at most 0.5 dB) | 0.33 dB | 0.43 dB | 0.28 dB |
+| peak_err_db | 0.28 dB | 0.27 dB | 0.22 dB |
 
-The transistors' node capacitances are those of the nodes deck in the model bench of revision ae77876, the last that still ran it, on the same circuit and at the same codes. Every node of the model lies within 0.7% of the transistors', and the couplings within 0.25% of g. Node 1's conductance is 0.02 to 0.03 g below the transistors', most likely the receiver's output, which the blocks deck takes with no source network on the pins.
+The transistors' node capacitances are those of the nodes bench on the same revision at the same codes (`signoff sim signoff/bitimage_filter.toml nodes --corner tt,slow,fast --samples 0`). Every node of the model lies within 0.7% of the transistors', and the couplings within 0.35% of g. Node 1's conductance is 0.03 to 0.05 g below the transistors', most likely the receiver's output, which the blocks deck takes with no source network on the pins.
 
-The model's centre frequency stays within 2.003 to 2.006 MHz at the three corners while that of the transistors spreads from 1.986 to 2.029 MHz. The peak of this flat-topped response moves with any small tilt across the band, so fc_err_pct gives the larger share of the disagreement, and the gain over the band, which the row judges, agrees to 0.32 dB.
+The model's centre frequency stays within 1.995 to 2.005 MHz at the three corners while that of the transistors spreads from 1.958 to 2.019 MHz. C1 and C3 are set below C2/2 at tt (doc/failure_passband_tilt.md), so the transistors' peak lies 28 to 49 kHz off the middle of the band at these corners, and the peak of this flat-topped response moves with any small tilt across the band. fc_err_pct therefore gives the larger share of the disagreement, and the gain over the band, which the row judges, agrees to 0.43 dB.
 
 Before the nodes were built from block decks (revision ae77876), the same bench gave 0.13 / 0.55 / 1.63 % and, at the peak alone, 0.08 / 0.07 / 0.20 dB, with every node fitted to the transistors' own diagonal.
 
 ## Tests
 
 - tests/test_model.py: the ladder of the model against that of ip/, a known admittance of a small ladder, the wire loads of a small extracted netlist, the gain comparison over the band on a known tilt in both orders, the ideal model against the closed form of the shifted Butterworth ladder, and a run of the model from the committed block logs (tests/cases/model_gm.log and model_blocks.log) in which every MIM figure is made 10% larger, which must lower the centre frequency by 2 to 5%.
-- The planted fault model_c2_read (tests/faults/model_c2_read.patch) reads each half of C2 from the blocks deck's C3 capacitor. The sign-off's fault check applies it to a copy and requires row model_fc to fail.
+- The planted fault model_c2_read (tests/faults/model_c2_read.patch) reads each half of C2 from the blocks deck's C3 capacitor. The sign-off's fault check applies it to a copy and requires row model_gain to fail.
 
 ## Runs outside CI
 
