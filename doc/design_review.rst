@@ -563,3 +563,9 @@ is the one that the README names.
      - serious
      - Folded sources 48/6; C1 and C3 below C2/2 at tt (doc/failure_passband_tilt.md).
      - Row att_3m_fast_low_vdd, sign-off run of c6dc9c0: 17.8 dB.
+   * - 66
+     - Datasheet claimed settling microseconds after power-up, and omitted that the trim holds at one
+       supply only.
+     - moderate
+     - Settling times stated; retrim when the supply changes.
+     - powerup bench; ac_code at the supply ends (c6dc9c0).

@@ -132,6 +132,8 @@ IM3 of two 100 mV tones at 1.95 and 2.05 MHz is -44.9 dBc at tt and -28.4 dBc at
 
 ## Trim
 
+The code is found by sweeping the 16 codes at the operating supply and temperature and taking the one whose peak lies nearest 2 MHz. The code holds the centre frequency only at the supply at which it was found, so the trim must be run again whenever the supply changes. At tt, code 7, found at 1.8 V (2.011 MHz), gives 1.832 MHz at 1.62 V and 2.110 MHz at 1.98 V; slow's code 12, found at 1.62 V, gives 2.319 MHz at 1.98 V, and fast's code 3, found at 1.98 V, gives 1.785 MHz at 1.62 V (extracted, bench ac_code of crossings/crossings.toml at the fixed code with `--at vdd=1.62,1.98`, revision c6dc9c0).
+
 The code scales the cell current geometrically, IB = 0.26 I0 4^(code/15), so each step moves g by 5 to 6% and the centre frequency by the same share. The DAC spans a current ratio of 3.84 to 3.98 with steps of 8.4 to 10.4% in IB (schematic, dac bench, doc/bias.md). The model's sweep over the codes at tt, slow and fast is doc/model_sweeps.md (`make model-sweeps` on revision 2296aab, with the earlier folded sources and integrating capacitors). doc/trim.png shows the centre frequency of the transistors against the code at tt (extracted, `make plots`).
 
 At power-up the register resets to code 7, the code that tt trims to. The tran bench writes the trimmed code over the bus at 3.05 us, during the 5 us supply ramp. The register's outputs drive the pins through the kit's sky130_fd_sc_hd buf_1 on the ramping supply, so a high pin follows vdd and is within 10% of its final level from 4.5 us (write_settled_us; RTL in ngspice through d_cosim, tran bench of the sign-off run).
@@ -159,5 +161,5 @@ At power-up the register resets to code 7, the code that tt trims to. The tran b
 
 - IM3 at slow misses its row (doc/headroom.md).
 - The noise misses its stretch goal at every corner.
-- During the supply ramp the internal nodes rise towards vdd for a few microseconds, until the CMFB loops and their start-up followers take hold.
+- After the supply ramp the node common modes take 25 to 30 us at tt, 30 to 60 us at slow and 20 to 25 us at fast to come within 2 mV of their final level, and the output is not valid before then. The powerup bench ramps the supply from 0 V in 5 us at code 7 and reads the worst node's offset from vcm at 10, 15, 20, 25, 30 and 60 us from the start of the ramp. At slow it is still 1.35 V off at 30 us, and at slow with its trimmed code 12 it is 13.2 mV off at 30 us and 1.4 mV at 60 us (extracted, `signoff sim signoff/bitimage_filter.toml powerup --corner tt,slow,fast --samples 0` and the same at slow with `--at code=12`, revision c6dc9c0).
 - Poles 2 and 3, the bias and the receivers are not drawn, so their wiring is an estimate. Nodes 2 and 3 carry the extracted wiring of node 1 per unit column (425 and 378 fF a side), and C2 and C3 are sized with it.

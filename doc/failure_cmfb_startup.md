@@ -10,4 +10,4 @@ At power-up the cells' current sources come up with vbp, while vctl starts at 0 
 
 ## Fix
 
-Two small NMOS followers in each amplifier, from vdd to vctl with their gates on outp and outn, lift vctl while a node is far above it and are cut off (VGS below zero) once the node is back in its window. The powerup bench now shows every node within 2 mV of vcm 20 us after the start of a 5 us ramp at tt, 25 us at slow and 15 us at fast. The transient benches measure over the last 20 us (im3) or 10 us (tran) of a 50 us run, and the test mixer's current follows the supply and falls off within 50 mV of vdd, as a PMOS output would.
+Two small NMOS followers in each amplifier, from vdd to vctl with their gates on outp and outn, lift vctl while a node is far above it and are cut off (VGS below zero) once the node is back in its window. With the followers, the powerup bench (5 us ramp, code 7) shows the worst node within 2 mV of its final level 25 to 30 us after the start of the ramp at tt, 30 to 60 us at slow and 20 to 25 us at fast, on revision c6dc9c0. The transient benches measure over the last 20 us (im3) or 10 us (tran) of a 50 us run, and the test mixer's current follows the supply and falls off within 50 mV of vdd, as a PMOS output would.
