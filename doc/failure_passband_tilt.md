@@ -46,3 +46,4 @@ Each attempt was judged at the crossings where the tilt is worst and against IM3
 The fourth row passed its own crossing but `make crossings` found ss, 1.62 V, -40 C with R and C low at 11.36 dB, where the circuit as found had held 12.09 dB only because its code landed at 2.000 MHz. The eighth left tt between codes 6 and 7, and trimmed it to code 6. Row att_3m_fast_low_vdd of signoff/bitimage_filter.toml now judges the first crossing in CI, and `make crossings` runs tt, 1.62 V with R and C low as well.
 
 On revision c6dc9c0 the sign-off run gives 17.8 dB on that row and 17.1 dB or more at tt, slow and fast, and `make crossings` gives 13.8 dB or more at all eleven crossings (least at ss, 1.62 V, -40 C, R and C low), with IM3 at slow at -28.4 dBc.
+The common-mode loops, which the folded sources and the ballast of every node load, keep 47.1 degrees at ff, 1.98 V, -40 C with R and C low, where they are fastest (node 3; `signoff sim signoff/bitimage_filter.toml cmfb --corner fast --at temp=-40 --samples 0` on revision c6dc9c0).
