@@ -11,9 +11,10 @@ xcascode_n outn vgc inn inn sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 p
 * tt. The common-gate device keeps the whole mixer current: sunk at the pin instead, the rest of it would
 * leave its input resistance swinging with the signal, and the common-mode current that this rectifies costs
 * 6 dB of IM3 at slow. A fixed sink does not follow the trim code, so it left node 1's loads 26% hot at slow.
-* L is 6 um, not the load's 8 um. The drain charge of these devices grows as vcm falls with the supply, and
-* node 1 carries 2.6 times as many loads per picofarad as node 2, so at 8 um C1 grew 5% against C2/2 at 1.62 V and
-* tilted the passband. At 6 um that charge is 0.56 times as large, and gds is within 3% of the 8 um device's.
+* L is 6 um, not the load's 8 um. The drain charge of these devices grows as vcm falls with the supply,
+* and node 1 carries 2.6 times as many loads per picofarad as node 2, so at 8 um C1 grew 5% against C2/2
+* at 1.62 V and tilted the passband. At 6 um that charge is 0.56 times as large, and gds is within 3% of
+* the 8 um device's.
 xfold_p1 outp vctl vss vss sky130_fd_pr__nfet_01v8 w=48 l=6 nf=3 ad=13.92 as=13.92 pd=96.58 ps=96.58
 xfold_p2 outp vctl vss vss sky130_fd_pr__nfet_01v8 w=48 l=6 nf=3 ad=13.92 as=13.92 pd=96.58 ps=96.58
 xfold_p3 outp vctl vss vss sky130_fd_pr__nfet_01v8 w=48 l=6 nf=3 ad=13.92 as=13.92 pd=96.58 ps=96.58

@@ -63,7 +63,7 @@ Two commands on a machine with the tools below:
     make run      # the filter at typical: the benches that have rows, side by side at tt, then a table
     make test     # the measurement code's tests, then the whole sign-off of every configuration (what CI runs)
 
-Both install the Python packages of requirements.txt first, draw pole 1 (`make layout`), compile the Verilog-A model (`make model`) and the trim register for ngspice (`make rtl`). `make run` runs the benches side by side (`RUN_JOBS`, 7 by default). `.ci/run` calls `make test`, which took 49 minutes on 8 cores from a clean clone of revision 79f1fcc with an empty HOME, and 293 minutes of CPU time (user and system time of the whole job from /usr/bin/time, the model bench, the trim register's flow and the five planted faults included). The same job took 111 minutes of CPU time on revision 52b71f5 in an earlier session on another machine, 251 minutes on revision 833a6b9 of this one and 319 minutes on revision b5d85ae, so much of the rise is the machine. At 293 minutes a machine of 2 cores needs about 2.5 hours, over CI's 120 minutes; this stands in signoff/pending (ci_time).
+Both install the Python packages of requirements.txt first, draw pole 1 (`make layout`), compile the Verilog-A model (`make model`) and the trim register for ngspice (`make rtl`). `make run` runs the benches side by side (`RUN_JOBS`, 7 by default). `.ci/run` calls `make test`. On a clean clone of revision 85807b1 with an empty HOME it took 30 minutes on 8 cores and 157 minutes of CPU time, and 72 minutes with 140 minutes of CPU time when held to 2 cores with taskset, which signoff follows in its number of parallel runs (user and system time of the whole job from /usr/bin/time, the model bench, the trim register's flow, the five planted faults and the configurations of poles 2 and 3 included). Revision 79f1fcc took 293 minutes of CPU time in the same job on an earlier machine; what made the difference has not been looked into.
 
 Other targets, outside CI: `make crossings` (doc/crossings.md, CROSSING_JOBS runs at once, 3 by default), `make im3-mismatch` (IM3 at slow with 10 mismatch samples, doc/im3_mismatch.md), `make mixer-current` (the ac bench at tt with the mixer current 20% low and high), `make mismatch-doc` (doc/mismatch.md from the last sign-off run), `make model-sweeps` (doc/model_sweeps.md), `make model-mismatch` (1000 model samples, doc/model_mismatch.md), `make plots`, `make layout-png`, `make flow` and `make rtl-test` (the trim register's flow and testbenches alone), and single benches as `make ac`, `make gm` and so on.
 
@@ -93,6 +93,6 @@ sky130A is expected under $PDK_ROOT. The layout script runs on $PYTHON_EXE where
 | rtl/ | The trim register bif_trim, its testbench and reset test (rtl/tb/) and their runner |
 | flow/ | The trim register's OpenROAD flow: configuration, constraints, the script and its timing step |
 | tests/ | pytest tests of meas/, of the well load of the block decks, of the reset test against broken copies of the trim register, and of a short tran run from a copy of the tree at a path with capital letters, with their own inputs and patches in tests/cases/, and the planted faults in tests/faults/ |
-| signoff/ | The configurations of the filter and of the drawn core, the locked limits and the pending list |
+| signoff/ | The configurations of the filter, of the drawn pole 1 and of the undrawn poles 2 and 3, the locked limits and the pending list |
 | crossings/ | The configuration of the crossing runs and the script that records them |
 | doc/ | The datasheet, design notes, the design review, the headroom budget, the records of the runs outside CI and one note for each design failure |
