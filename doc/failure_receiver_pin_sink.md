@@ -12,4 +12,4 @@ The fixed sinks on vbn were wrong for another reason. They follow the core curre
 
 ## Fix
 
-The common-gate device keeps the whole mixer current. Every folded source of node 1 is on the node 1 CMFB line: 6.75 copies of the cell's load, which sink 20 uA at tt. Those copies follow the cell current, which the trim holds within about 15% over the corners, so node 1's loads now carry IB to within 5% at slow. The vbn line and its bias branch are gone.
+The common-gate device keeps the whole mixer current. Every folded source of node 1 is on the node 1 CMFB line: 6.75 times the cell's load in W/L, which sink 20 uA at tt (at 6 um length since the passband tilt of doc/failure_passband_tilt.md). Those copies follow the cell current, which the trim holds within about 15% over the corners, so node 1's loads now carry IB to within 5% at slow. The vbn line and its bias branch are gone.
